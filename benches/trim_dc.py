@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from sylrx import search
+from sylrx.trim import Receiver, signoff_environment
+
+
+def main():
+    environment = signoff_environment()
+    with open(Path(environment["dir"]) / "trim_dc.log", "w") as log:
+        receiver = Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"], log)
+        offset = receiver.offset_ua(0)
+        code = receiver.trim()
+        residual = receiver.offset_ua(code)
+
+        # full scale of each sign, from the threshold shift between code 0 and the ends
+        full_positive = receiver.threshold_ua(search.CODE_MAX) + offset
+        full_negative = receiver.threshold_ua(search.CODE_MIN) + offset
+
+    print(f"offset_ua = {offset:.4f}")
+    print(f"code = {code}")
+    print(f"ideal_code = {search.ideal_code(offset)}")
+    print(f"residual_signed_ua = {residual:.4f}")
+    print(f"residual_ua = {abs(residual):.4f}")
+    print(f"dac_full_scale_positive_ua = {full_positive:.3f}")
+    print(f"dac_full_scale_negative_ua = {full_negative:.3f}")
+
+
+if __name__ == "__main__":
+    main()

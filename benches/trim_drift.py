@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from sylrx.trim import Receiver, signoff_environment
+
+TRIM_TEMPERATURE = 27
+TEMPERATURES = [-40, -15, 10, 27, 50, 75, 100, 125]
+
+
+def main():
+    environment = signoff_environment()
+    with open(Path(environment["dir"]) / "trim_drift.log", "w") as log:
+        receiver = Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"], log)
+        receiver.set_temperature(TRIM_TEMPERATURE)
+        code = receiver.trim()
+        offsets = {}
+        for celsius in TEMPERATURES:
+            receiver.set_temperature(celsius)
+            offsets[celsius] = receiver.offset_ua(code)
+
+    print(f"code = {code}")
+    for celsius, offset in offsets.items():
+        print(f"offset_{'m' if celsius < 0 else ''}{abs(celsius)}c_ua = {offset:.4f}")
+    print(f"drift_ua = {max(abs(offset) for offset in offsets.values()):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,103 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {COMMON-GATE INPUT} 100 -320 0 0 0.4 0.4 {}
+T {LOCAL LOOP, CG THEN CS} 560 -320 0 0 0.4 0.4 {}
+T {ESTIMATED WIRE LOADS} 100 420 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 -260 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -300 -230 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -300 -200 0 0 {name=p3 lab=a}
+C {devices/iopin.sym} -300 -170 0 0 {name=p4 lab=b}
+C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=g}
+C {devices/ipin.sym} -300 -110 0 0 {name=p6 lab=nb}
+C {devices/ipin.sym} -300 -80 0 0 {name=p7 lab=vg3}
+C {devices/iopin.sym} -300 -50 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 -20 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R1 W=5.73 L=21.5 model=res_high_po spiceprefix=X mult=1}
+T {R_D1 1.2 kohm sets the transimpedance; 5.73 um wide and 123 um2 keep its share of the offset near 0.8 uA} 240 -230 0 0 0.2 0.2 {}
+N 200 -230 200 -260 {lab=vdd}
+C {devices/lab_pin.sym} 200 -260 0 0 {name=l1 lab=vdd}
+N 200 -170 200 -140 {lab=out}
+C {devices/lab_pin.sym} 200 -140 0 0 {name=l2 lab=out}
+N 180 -200 160 -200 {lab=vss}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1 common gate, about 0.3 mA; 20 um gives gm1 near 5 mS for an input resistance of 30 to 60 ohm with the loop} 240 -60 0 0 0.2 0.2 {}
+N 200 -30 200 -50 {lab=out}
+C {devices/lab_pin.sym} 200 -50 0 0 {name=l4 lab=out}
+N 160 0 140 0 {lab=g}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l5 lab=g}
+N 200 30 200 50 {lab=in}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l6 lab=in}
+N 200 0 220 0 {lab=vss}
+C {devices/lab_pin.sym} 220 0 2 0 {name=l7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MS L=2.5 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Sink, 20x the bias diode (400 uA); 300 um2 and 0.25 V overdrive hold the pair's offset near 1.5 uA} 240 170 0 0 0.2 0.2 {}
+N 200 170 200 150 {lab=in}
+C {devices/lab_pin.sym} 200 150 0 0 {name=l8 lab=in}
+N 160 200 140 200 {lab=nb}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l9 lab=nb}
+N 200 230 200 250 {lab=vss}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l10 lab=vss}
+N 200 200 220 200 {lab=vss}
+C {devices/lab_pin.sym} 220 200 2 0 {name=l11 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 -200 0 0 {name=R3 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+T {R_D3 about 3.9 kohm; A = gm3 R_D3 stays near 3 and the common-mode loop A^2 keeps 45 deg of margin} 660 -230 0 0 0.2 0.2 {}
+N 620 -230 620 -260 {lab=vdd}
+C {devices/lab_pin.sym} 620 -260 0 0 {name=l12 lab=vdd}
+N 620 -170 620 -140 {lab=a}
+C {devices/lab_pin.sym} 620 -140 0 0 {name=l13 lab=a}
+N 600 -200 580 -200 {lab=vss}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M3 common gate, about 0.1 mA; 5 um2 keeps its offset share under 0.8 uA} 660 -60 0 0 0.2 0.2 {}
+N 620 -30 620 -50 {lab=a}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l15 lab=a}
+N 580 0 560 0 {lab=vg3}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l16 lab=vg3}
+N 620 30 620 50 {lab=in}
+C {devices/lab_pin.sym} 620 50 0 0 {name=l17 lab=in}
+N 620 0 640 0 {lab=vss}
+C {devices/lab_pin.sym} 640 0 2 0 {name=l18 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 -200 0 0 {name=R5 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+T {R_D5 about 2.7 kohm, low so that node b is no slower than the input} 1060 -230 0 0 0.2 0.2 {}
+N 1020 -230 1020 -260 {lab=vdd}
+C {devices/lab_pin.sym} 1020 -260 0 0 {name=l19 lab=vdd}
+N 1020 -170 1020 -140 {lab=b}
+C {devices/lab_pin.sym} 1020 -140 0 0 {name=l20 lab=b}
+N 1000 -200 980 -200 {lab=vss}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l21 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M5 common source, about 0.15 mA; small, because its gate load on node a sets the common-mode loop margin} 1060 -60 0 0 0.2 0.2 {}
+N 1020 -30 1020 -50 {lab=b}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l22 lab=b}
+N 980 0 960 0 {lab=a}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l23 lab=a}
+N 1020 30 1020 50 {lab=vss}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l24 lab=vss}
+N 1020 0 1040 0 {lab=vss}
+C {devices/lab_pin.sym} 1040 0 2 0 {name=l25 lab=vss}
+C {devices/capa.sym} 100 520 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
+N 100 490 100 470 {lab=in}
+C {devices/lab_pin.sym} 100 470 0 0 {name=l26 lab=in}
+N 100 550 100 570 {lab=vss}
+C {devices/lab_pin.sym} 100 570 0 0 {name=l27 lab=vss}
+C {devices/capa.sym} 300 520 0 0 {name=Cw_out m=1 value=15f footprint=1206 device="ceramic capacitor"}
+N 300 490 300 470 {lab=out}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l28 lab=out}
+N 300 550 300 570 {lab=vss}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l29 lab=vss}
+C {devices/capa.sym} 500 520 0 0 {name=Cw_a m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 500 490 500 470 {lab=a}
+C {devices/lab_pin.sym} 500 470 0 0 {name=l30 lab=a}
+N 500 550 500 570 {lab=vss}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l31 lab=vss}
+C {devices/capa.sym} 700 520 0 0 {name=Cw_b m=1 value=8f footprint=1206 device="ceramic capacitor"}
+N 700 490 700 470 {lab=b}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l32 lab=b}
+N 700 550 700 570 {lab=vss}
+C {devices/lab_pin.sym} 700 570 0 0 {name=l33 lab=vss}
+T {Estimated wire loads: in 30 fF (to the pad and the DAC), out 15 fF (to the LA), a 5 fF, b 8 fF (across to the other half)} 100 620 0 0 0.2 0.2 {}

@@ -1,0 +1,60 @@
+import pytest
+
+from sylrx.ngspice import Ngspice, SimulationError
+from sylrx.trim import crossing
+
+
+def test_crossing_interpolates_between_samples():
+    assert crossing([0.0, 1.0, 2.0], [0.0, 0.0, 1.8], 0.9) == pytest.approx(1.5)
+
+
+def test_crossing_takes_the_rising_edge_only():
+    x = [0.0, 1.0, 2.0, 3.0, 4.0]
+    y = [1.8, 0.0, 0.0, 1.8, 1.8]
+    assert crossing(x, y, 0.9) == pytest.approx(2.5)
+
+
+def test_crossing_keeps_the_sign_of_negative_currents():
+    assert crossing([-3.0, -2.0, -1.0], [0.0, 0.0, 1.0], 0.5) == pytest.approx(-1.5)
+
+
+def test_crossing_without_an_edge_fails():
+    with pytest.raises(ValueError):
+        crossing([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.9)
+    with pytest.raises(ValueError):
+        crossing([0.0, 1.0, 2.0], [1.8, 1.0, 0.0], 0.9)
+
+
+def test_crossing_of_garbled_input_fails():
+    with pytest.raises(ValueError):
+        crossing([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        crossing([], [], 0.5)
+
+
+@pytest.fixture(scope="module")
+def spice():
+    return Ngspice()
+
+
+def test_ngspice_operating_point_and_alter(spice, tmp_path_factory):
+    deck = tmp_path_factory.mktemp("divider") / "divider.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\nitest 0 b dc 0\n.end\n")
+    spice.load(deck)
+    spice.command("op")
+    assert spice.value("v(b)") == pytest.approx(0.75)
+    spice.command("alter itest dc = 1m")
+    spice.command("op")
+    assert spice.value("v(b)") == pytest.approx(0.75 + 0.75)
+    spice.command("dc itest 0 2m 1m")
+    assert spice.vector("i-sweep") == pytest.approx([0.0, 1e-3, 2e-3])
+    assert spice.vector("v(b)") == pytest.approx([0.75, 1.5, 2.25])
+
+
+def test_ngspice_faults_raise(spice, tmp_path_factory):
+    with pytest.raises(SimulationError):
+        spice.command("print v(nowhere)")
+    with pytest.raises(SimulationError):
+        spice.vector("v(nowhere)")
+    with pytest.raises(SimulationError):
+        spice.load(tmp_path_factory.mktemp("missing") / "none.sp")
