@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl benches test clean
+.PHONY: all setup netlist rtl benches blocks signoff test clean
 
 all: netlist rtl benches
 
@@ -35,9 +35,27 @@ build/receive_top.vvp: benches/receive_top.sv rtl/trim_ctrl.sv | build
 build/receive_stimulus.inc: python/sylrx/stimulus.py python/sylrx/measure.py | build
 	PYTHONPATH=python $(PYTHON) -m sylrx.stimulus $@
 
-# TESTS
-test: all
+# SET-UP, TESTS AND SIGN-OFF
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup all
 	$(PYTHON) -m pytest -q
+
+signoff: setup all
+	signoff run signoff/sylrx.toml
+
+# BLOCK BENCHES
+BLOCK_BENCHES := dac_dc dac_ac la_stage la_chain cml_buf cml_cmos bias_op bias_startup
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+blocks: netlist
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
+	    > build/blocks/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed"; \
+	  head -n 1 build/blocks/$$bench.$$corner.log; \
+	done; done
 
 build:
 	mkdir -p build

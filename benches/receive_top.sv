@@ -37,7 +37,8 @@ module receive_top (
 
   assign thr_code = check ? 7'sd0 : (use_fuse ? fuse : PRODUCTION_CODE);
 
-  trim_ctrl trim (
+  // Three votes a bit keep the transistor-level search short; production uses the default
+  trim_ctrl #(.VOTES(3)) trim (
       .clk, .rst_n, .trim_start, .dout, .thr_code, .code_out, .trim_done, .dac_sign, .dac_mag, .dac_half
   );
 

@@ -128,7 +128,7 @@ N 1520 300 1560 300 {lab=vss}
 C {devices/lab_pin.sym} 1560 300 0 1 {name=l113 sig_type=std_logic lab=vss}
 T {L=0.5 diode that the LA, CML and cml2cmos tails copy} 1570 260 0 0 0.2 0.2 {}
 T {START-UP} 2100 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M8 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M8 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2120 -30 2160 -30 {lab=vdd}
 C {devices/lab_pin.sym} 2160 -30 0 1 {name=l118 sig_type=std_logic lab=vdd}
 N 2080 0 2040 0 {lab=vss}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 2160 30 0 1 {name=l122 sig_type=std_logic lab=kick1}
 N 2120 0 2160 0 {lab=vdd}
 C {devices/lab_pin.sym} 2160 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {two long pull-ups keep the idle current below 1 uA} 2170 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M9 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M9 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2120 270 2160 270 {lab=kick1}
 C {devices/lab_pin.sym} 2160 270 0 1 {name=l128 sig_type=std_logic lab=kick1}
 N 2080 300 2040 300 {lab=vss}

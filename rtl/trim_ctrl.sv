@@ -2,7 +2,9 @@
 
 `timescale 1ns / 100ps
 
-module trim_ctrl (
+module trim_ctrl #(
+    parameter int unsigned VOTES = 255  // dout samples a trial, odd
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              trim_start,  // synchronous to clk
@@ -18,14 +20,27 @@ module trim_ctrl (
   localparam logic signed [6:0] CODE_MAX = 7'sd63;
   localparam logic signed [6:0] CODE_MIN = -7'sd63;
 
-  logic       dout_meta, dout_sync;
-  logic       start_seen;
-  logic       busy;
-  logic [1:0] phase;
-  logic [6:0] trial_bit;
-  logic [6:0] offset_code;  // u = c + 64
-  logic [6:0] kept;
-  logic       start;
+  localparam int unsigned PHASE_BITS = $clog2(VOTES + 3);
+  localparam int unsigned COUNT_BITS = (VOTES > 1) ? $clog2(VOTES + 1) : 1;  // one bit at 0, so the check reports it
+  localparam logic [PHASE_BITS-1:0] FIRST_SAMPLE = PHASE_BITS'(3);
+  localparam logic [PHASE_BITS-1:0] LAST_PHASE = PHASE_BITS'(VOTES + 2);
+  localparam logic [COUNT_BITS-1:0] MAJORITY = COUNT_BITS'((VOTES + 1) / 2);
+
+  // PARAMETER CHECK
+  if (VOTES % 2 == 0) begin : g_votes_odd
+    $error("trim_ctrl VOTES must be odd and at least 1");
+  end
+
+  logic                  dout_meta, dout_sync;
+  logic                  start_seen;
+  logic                  busy;
+  logic [PHASE_BITS-1:0] phase;
+  logic [COUNT_BITS-1:0] highs;  // high samples so far in this step
+  logic [COUNT_BITS-1:0] tally;
+  logic [6:0]            trial_bit;
+  logic [6:0]            offset_code;  // u = c + 64
+  logic [6:0]            kept;
+  logic                  start;
 
   logic signed [6:0] code;
   logic signed [7:0] sum;
@@ -48,27 +63,36 @@ module trim_ctrl (
   // SEARCH
   // With a dark input a positive offset acts as light, and a trial code c with the half unit
   // sets the threshold to (c - 0.5) * 0.5 uA. dout high therefore means the offset is still above
-  // the trial threshold, so the trial bit is kept and the search moves up. Each step reads
-  // dout_sync four clocks after its trial was applied, which is dout two clocks after the trial.
-  assign kept = dout_sync ? offset_code : (offset_code & ~trial_bit);
+  // the trial threshold, so the trial bit is kept and the search moves up. A step lasts VOTES + 3
+  // clocks. Its first read of dout_sync comes four clocks after the trial was applied, which is dout
+  // two clocks after the trial, and one more read follows on each later clock.
+  // The bit is decided by majority because the input noise is larger than one LSB, and a single
+  // read near the threshold can lose the MSB.
+  assign tally = highs + COUNT_BITS'(dout_sync);
+  assign kept  = (tally >= MAJORITY) ? offset_code : (offset_code & ~trial_bit);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy        <= 1'b0;
-      phase       <= 2'd0;
+      phase       <= '0;
+      highs       <= '0;
       trial_bit   <= 7'd0;
       offset_code <= 7'd0;
       code        <= 7'sd0;
       trim_done   <= 1'b0;
     end else if (start) begin
       busy        <= 1'b1;
-      phase       <= 2'd0;
+      phase       <= '0;
+      highs       <= '0;
       trial_bit   <= 7'b1000000;
       offset_code <= 7'b1000000;
       trim_done   <= 1'b0;
     end else if (busy) begin
-      phase <= phase + 2'd1;
-      if (phase == 2'd3) begin
+      phase <= phase + 1'b1;
+      if (phase >= FIRST_SAMPLE && phase != LAST_PHASE) highs <= tally;
+      if (phase == LAST_PHASE) begin
+        phase       <= '0;
+        highs       <= '0;
         trial_bit   <= trial_bit >> 1;
         offset_code <= kept | (trial_bit >> 1);
         if (trial_bit[0]) begin

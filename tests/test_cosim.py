@@ -5,23 +5,52 @@ from pathlib import Path
 
 import pytest
 
-from sylrx.search import dark_dout, fused_code, sat, search, trials
+from sylrx.search import (clocks_per_step, dark_dout, fused_code, sat, search,
+                          trials)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_search.sp"
+RTL = ROOT / "rtl" / "trim_ctrl.sv"
 VVP = ROOT / "build" / "trim_ctrl.vvp"
 VDD = 1.8
 CLOCK_NS = 20.0
+FIRST_EDGE_NS = 70.0  # first rising clock edge that sees trim_start high
+PRODUCTION_VOTES = 255
 MEASURES = ["reset_code", "reset_dac", "reset_done", *(f"trial{step}" for step in range(7)), "search_half",
             "done_at", "code_out", "dac_code", "trim_done", "dac_half", "held_code", "held_dac",
             "after_code", "after_dac", "after_done", "after_half"]
 
 
+def compile_rtl(votes, target):
+    return subprocess.run(["iverilog", "-g2012", "-Wall", f"-Ptrim_ctrl.VOTES={votes}", "-s", "trim_ctrl",
+                           "-o", str(target), str(RTL)], capture_output=True, text=True, timeout=60)
+
+
 @pytest.fixture(scope="module")
-def vvp():
+def production_vvp():
     subprocess.run(["make", "-C", str(ROOT), "rtl"], check=True, capture_output=True, timeout=120)
     assert VVP.is_file()
     return VVP
+
+
+@pytest.fixture(scope="module")
+def voted_vvp(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rtl")
+
+    def build(votes):
+        target = folder / f"trim_ctrl_votes{votes}.vvp"
+        if not target.is_file():
+            done = compile_rtl(votes, target)
+            assert done.returncode == 0 and not done.stderr, done.stdout + done.stderr
+        return target
+
+    return build
+
+
+# The single-read build keeps the four-clock step, so the cases below hold it clock for clock.
+@pytest.fixture(scope="module")
+def vvp(voted_vvp):
+    return voted_vvp(1)
 
 
 def deck_with(params):
@@ -83,8 +112,7 @@ def test_known_negative_offset(vvp, tmp_path):
 
 def test_search_takes_28_clocks(vvp, tmp_path):
     found = run_deck(vvp, tmp_path, offset_ua=-3.3)
-    first_edge_ns = 70.0  # first rising clock edge that sees trim_start high
-    assert math.isclose(found["done_at"] * 1e9 - first_edge_ns, 28 * CLOCK_NS, abs_tol=1.0)
+    assert math.isclose(found["done_at"] * 1e9 - FIRST_EDGE_NS, 28 * CLOCK_NS, abs_tol=1.0)
 
 
 def test_comparator_delay_within_two_clocks(vvp, tmp_path):
@@ -95,6 +123,64 @@ def test_comparator_delay_within_two_clocks(vvp, tmp_path):
 def test_comparator_delay_beyond_two_clocks_breaks(vvp, tmp_path):
     found = run_deck(vvp, tmp_path, offset_ua=5.0, cmp_delay="50n")
     assert code(found["code_out"]) != 10
+
+
+# MAJORITY VOTE
+def flipped_dout(offset_ua, votes, flips):
+    """The deck's comparator with the first flips reads of every trial inverted."""
+    clean = dark_dout(offset_ua)
+    count = iter(range(7 * votes))
+    return lambda code: clean(code) != (next(count) % votes < flips)
+
+
+def run_voted(vvp, tmp_path, votes, flips, offset_ua):
+    step_ns = clocks_per_step(votes) * CLOCK_NS
+    reset_ns = FIRST_EDGE_NS + 7 * step_ns + 200.0
+    return run_deck(vvp, tmp_path, offset_ua=offset_ua, thr_first=0, thr_second=0, step=f"{step_ns}n",
+                    flips=flips, t_reset=f"{reset_ns}n", t_end=f"{reset_ns + 300.0}n")
+
+
+def check_voted(found, votes, flips, offset_ua, expected):
+    dout = flipped_dout(offset_ua, votes, flips)
+    steps, _ = trials(dout, votes)
+    assert [code(found[f"trial{step}"]) for step in range(7)] == [trial for trial, _ in steps]
+    assert search(flipped_dout(offset_ua, votes, flips), votes) == expected
+    assert code(found["code_out"]) == expected and code(found["dac_code"]) == expected
+    assert logic(found["trim_done"]) and not logic(found["dac_half"]) and logic(found["search_half"])
+    step_clocks = 3 + votes
+    assert math.isclose(found["done_at"] * 1e9 - FIRST_EDGE_NS, 7 * step_clocks * CLOCK_NS, abs_tol=1.0)
+
+
+# A minority of inverted reads leaves the clean result, and a majority inverts every decision.
+@pytest.mark.parametrize("votes, flips, offset_ua, expected", [
+    (3, 0, -3.3, -7), (3, 1, -3.3, -7), (3, 1, 5.0, 10), (3, 2, 5.0, -63), (3, 1, 0.4, 1),
+    (5, 0, 16.6, 33), (5, 2, -3.3, -7), (5, 2, 16.6, 33), (5, 3, 5.0, -63), (5, 3, -40.0, 63),
+    (1, 1, 5.0, -63),
+])
+def test_voted_search(voted_vvp, tmp_path, votes, flips, offset_ua, expected):
+    found = run_voted(voted_vvp(votes), tmp_path, votes, flips, offset_ua)
+    check_voted(found, votes, flips, offset_ua, expected)
+
+
+@pytest.mark.parametrize("flips, expected", [(127, 10), (128, -63)])
+def test_production_search(production_vvp, tmp_path, flips, expected):
+    found = run_voted(production_vvp, tmp_path, PRODUCTION_VOTES, flips, 5.0)
+    check_voted(found, PRODUCTION_VOTES, flips, 5.0, expected)
+
+
+@pytest.mark.parametrize("votes", [0, 2, 4, 256])
+def test_even_votes_refused_by_icarus(tmp_path, votes):
+    done = compile_rtl(votes, tmp_path / "refused.vvp")
+    assert done.returncode != 0
+    assert "VOTES must be odd" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("votes", [0, 2])
+def test_even_votes_refused_by_yosys(votes):
+    done = subprocess.run(["yosys", "-p", f"read_slang -G VOTES={votes} rtl/trim_ctrl.sv"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "VOTES must be odd" in done.stdout + done.stderr
 
 
 # RESET

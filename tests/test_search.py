@@ -1,7 +1,14 @@
+import random
+
 import pytest
 
-from sylrx.search import (dark_dout, fused_code, ideal_code, sat, search,
-                          sign_magnitude, trials)
+from sylrx.search import (clocks_per_step, dark_dout, fused_code, ideal_code,
+                          sat, search, sign_magnitude, trial_threshold_ua,
+                          trials)
+
+NOISE_UA = 0.65
+NOISY_OFFSET_UA = 0.4
+NOISY_SEARCHES = 2000
 
 
 def quarter_lsb_offsets():
@@ -83,3 +90,77 @@ def test_sign_magnitude(code, pair):
 def test_sign_magnitude_out_of_range(code):
     with pytest.raises(ValueError):
         sign_magnitude(code)
+
+
+# MAJORITY VOTE
+def reads(*levels):
+    """Comparator that returns the given levels in turn, whatever the code."""
+    sequence = iter(levels)
+    return lambda code: next(sequence)
+
+
+def test_votes_one_matches_single_read():
+    for offset_ua in quarter_lsb_offsets():
+        assert trials(dark_dout(offset_ua), votes=1) == trials(dark_dout(offset_ua))
+
+
+@pytest.mark.parametrize("levels, kept", [
+    ((True, False, False), False), ((False, True, True), True), ((True, True, False), True),
+    ((False, False, True), False), ((True, False, True), True), ((False, True, False), False),
+])
+def test_majority_of_three(levels, kept):
+    steps, _ = trials(reads(*levels, *[False] * 18), votes=3)
+    assert steps[0] == (0, kept)
+
+
+def test_majority_of_five_needs_three():
+    steps, _ = trials(reads(*[True, True, False, False, False] * 7), votes=5)
+    assert [high for _, high in steps] == [False] * 7
+    steps, _ = trials(reads(*[False, False, True, True, True] * 7), votes=5)
+    assert [high for _, high in steps] == [True] * 7
+
+
+def test_each_trial_reads_votes_times():
+    calls = []
+    search(lambda code: calls.append(code) or code < 10, votes=5)
+    assert len(calls) == 35
+    assert all(len(set(calls[index:index + 5])) == 1 for index in range(0, 35, 5))
+
+
+def test_clocks_per_step():
+    assert [clocks_per_step(votes) for votes in (1, 3, 5, 255)] == [4, 6, 8, 258]
+
+
+@pytest.mark.parametrize("votes", [0, 2, 4, -1, 3.0, True, "3", None])
+def test_bad_votes_refused(votes):
+    with pytest.raises(ValueError):
+        search(dark_dout(1.0), votes=votes)
+    with pytest.raises(ValueError):
+        clocks_per_step(votes)
+
+
+# NOISY COMPARATOR
+def noisy_dout(offset_ua, noise_ua, seed):
+    draw = random.Random(seed)
+    return lambda code: offset_ua + draw.gauss(0.0, noise_ua) - trial_threshold_ua(code) > 0
+
+
+def noisy_misses(votes):
+    misses = 0
+    for seed in range(NOISY_SEARCHES):
+        code = search(noisy_dout(NOISY_OFFSET_UA, NOISE_UA, seed), votes=votes)
+        misses += abs(NOISY_OFFSET_UA - 0.5 * code) > 0.5
+    return misses
+
+
+def test_noiseless_offset_finds_plus_one():
+    assert search(noisy_dout(NOISY_OFFSET_UA, 0.0, 0)) == 1
+    assert search(noisy_dout(NOISY_OFFSET_UA, 0.0, 0), votes=255) == 1
+
+
+def test_majority_keeps_residual_under_noise():
+    single = noisy_misses(1)
+    voted = noisy_misses(255)
+    print(f"residual above 0.5 uA in {NOISY_SEARCHES} searches: {single} with one read, {voted} with 255 votes")
+    assert single > 0.05 * NOISY_SEARCHES
+    assert voted < 0.01 * NOISY_SEARCHES

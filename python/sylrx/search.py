@@ -21,22 +21,38 @@ def sign_magnitude(code):
     return (1, -code) if code < 0 else (0, code)
 
 
-def trials(dout):
-    """Run the search and return every (trial code, dout) pair in the order the RTL applies them."""
+def check_votes(votes):
+    if isinstance(votes, bool) or not isinstance(votes, int) or votes < 1 or votes % 2 == 0:
+        raise ValueError(f"votes must be an odd integer of at least 1, not {votes!r}")
+    return votes
+
+
+def clocks_per_step(votes=1):
+    """Clocks a step holds its trial: two to settle, two for the synchroniser, one for each further vote."""
+    return CLOCKS_PER_STEP + check_votes(votes) - 1
+
+
+def trials(dout, votes=1):
+    """Run the search and return every (trial code, decision) pair in the order the RTL applies them.
+
+    dout is read votes times at each trial, and the bit is kept when more than half of the reads are high.
+    """
+    check_votes(votes)
     steps = []
     offset_code = 0  # u = c + 64
     for bit in reversed(range(STEPS)):
         trial = offset_code | (1 << bit)
-        high = bool(dout(trial - 64))
+        highs = sum(bool(dout(trial - 64)) for _ in range(votes))
+        high = 2 * highs > votes
         steps.append((trial - 64, high))
         if high:
             offset_code = trial
     return steps, offset_code
 
 
-def search(dout):
+def search(dout, votes=1):
     """Final code c of a search, where dout(code) reads the comparator at a trial code with the half unit on."""
-    _, offset_code = trials(dout)
+    _, offset_code = trials(dout, votes)
     return max(CODE_MIN, offset_code - 64)
 
 

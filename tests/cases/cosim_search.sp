@@ -9,6 +9,8 @@ trim_ctrl search and reset through d_cosim with a behavioural comparator
 .param t_start_end=100n
 .param t_reset=800n
 .param t_end=1100n
+.param step=80n
+.param flips=0
 
 * CONTROL
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p {10n-100p} 20n)
@@ -42,7 +44,12 @@ abridge_out [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_si
 * dout is high when the dark offset plus the DAC current into ina exceeds zero.
 bdac idac 0 v = 0.5 * (v(mag5)*32 + v(mag4)*16 + v(mag3)*8 + v(mag2)*4 + v(mag1)*2 + v(mag0)) / {vdd}
 + * (2 * v(sign) / {vdd} - 1) + 0.25 * v(half) / {vdd}
-bcmp cmp 0 v = (offset_ua + v(idac) > 0) ? {vdd} : 0
+bcmp cmp 0 v = ((offset_ua + v(idac) > 0) != (v(flip) > {vdd/2})) ? {vdd} : 0
+
+* READ ERRORS
+* flip inverts dout across the first flips sampling edges of every step, the first of them two clocks
+* after the trial is applied.
+vflip flip 0 pulse(0 {vdd*min(flips, 1)} {t_start+35n} 100p 100p {max(flips, 1)*20n-100p} {step})
 acmp [cmp] [d_cmp] comparator
 .model comparator adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={cmp_delay} fall_delay={cmp_delay}
 abridge_dout [d_cmp] [dout] to_analog
@@ -56,13 +63,13 @@ bdaccode daccode 0 v = (v(mag5)*32 + v(mag4)*16 + v(mag3)*8 + v(mag2)*4 + v(mag1
 .meas tran reset_code find v(code) at={t_start-20n}
 .meas tran reset_dac find v(daccode) at={t_start-20n}
 .meas tran reset_done find v(done) at={t_start-20n}
-.meas tran trial0 find v(daccode) at={t_start+50n}
-.meas tran trial1 find v(daccode) at={t_start+130n}
-.meas tran trial2 find v(daccode) at={t_start+210n}
-.meas tran trial3 find v(daccode) at={t_start+290n}
-.meas tran trial4 find v(daccode) at={t_start+370n}
-.meas tran trial5 find v(daccode) at={t_start+450n}
-.meas tran trial6 find v(daccode) at={t_start+530n}
+.meas tran trial0 find v(daccode) at={t_start+50n+0*step}
+.meas tran trial1 find v(daccode) at={t_start+50n+1*step}
+.meas tran trial2 find v(daccode) at={t_start+50n+2*step}
+.meas tran trial3 find v(daccode) at={t_start+50n+3*step}
+.meas tran trial4 find v(daccode) at={t_start+50n+4*step}
+.meas tran trial5 find v(daccode) at={t_start+50n+5*step}
+.meas tran trial6 find v(daccode) at={t_start+50n+6*step}
 .meas tran search_half find v(half) at={t_start+300n}
 .meas tran done_at when v(done)={vdd/2} rise=1
 .meas tran code_out find v(code) at={t_reset-20n}
