@@ -36,7 +36,6 @@ let peaking_db = zt_max - zt_dbohm
 if peaking_db < 0
   let peaking_db = 0
 end
-echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 .endc

@@ -18,7 +18,6 @@ meas ac gain_db find ld_db at=1e6
 meas ac fu_diff when ld_db=0 fall=1
 meas ac phase_diff find ld_deg at=$&fu_diff
 let pm_diff = 180 + phase_diff
-set gain_db = "$&gain_db"
 let fu_diff_mhz = fu_diff / 1e6
 set fu_diff = "$&fu_diff_mhz"
 set pm_diff = "$&pm_diff"
@@ -38,8 +37,6 @@ let pm_deg = pm_cm
 if pm_cm > $pm_diff
   let pm_deg = $pm_diff
 end
-echo "gain_db = $gain_db"
-echo "gain_cm_db = $&gain_cm_db"
 echo "fu_diff_mhz = $fu_diff"
 let fu_cm_mhz = fu_cm / 1e6
 echo "fu_cm_mhz = $&fu_cm_mhz"

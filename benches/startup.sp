@@ -67,13 +67,11 @@ set chain_op = "$&chain_op"
 
 * RUNS
 * Run 1 is the slow ramp without a kick that the others are compared with; run 9 starts from
-* b = vdd and a = 0 on both halves with the supply up.
+* b = vdd and a = 0 on both halves with the supply up. Each run's TIA nodes 2 us after the
+* ramp, its step ratios and its chain current against the operating point are printed.
 set ramps = ( 100u 1u 1u 1u 1u 1u 100u 100u 1n )
 set kicka = ( 0 0 200u -200u 200u -200u 200u 200u 0 )
 set kickr = ( 0 0 -200u 200u 200u -200u -200u 200u 0 )
-set memory = 0
-set worst_step = 1e9
-set worst_current = 1e9
 set run = 1
 while $run <= 9
   set ramp = $ramps[$run]
@@ -121,53 +119,14 @@ while $run <= 9
   meas tran before_chain find chain_diff at=$tbefore_chain
   meas tran after_chain find chain_diff at=$tafter_chain
   meas tran chain_ramp find i(vchain) at=$tsample
-  if $run = 1
-    set ref_aa = "$&run_aa"
-    set ref_ar = "$&run_ar"
-    set ref_ba = "$&run_ba"
-    set ref_br = "$&run_br"
-    set ref_outa = "$&run_outa"
-    set ref_outr = "$&run_outr"
-  end
-  let deviation = abs(run_aa - $ref_aa)
-  let deviation = max(deviation, abs(run_ar - $ref_ar))
-  let deviation = max(deviation, abs(run_ba - $ref_ba))
-  let deviation = max(deviation, abs(run_br - $ref_br))
-  let deviation = max(deviation, abs(run_outa - $ref_outa))
-  let deviation = max(deviation, abs(run_outr - $ref_outr))
-  let deviation_mv = deviation * 1000
   let tia_step = (after_tia - before_tia) / 10u / $tia_ac
   let chain_step = (after_chain - before_chain) / 1u / $chain_ac
   let chain_current = -chain_ramp / $chain_op
-  echo "run $run: deviation_mv $&deviation_mv tia_step $&tia_step chain_step $&chain_step chain_current $&chain_current b $&run_ba $&run_br"
-  if deviation_mv > $memory
-    set memory = "$&deviation_mv"
-  end
-  if tia_step < $worst_step
-    set worst_step = "$&tia_step"
-  end
-  if chain_step < $worst_step
-    set worst_step = "$&chain_step"
-  end
-  if chain_current < $worst_current
-    set worst_current = "$&chain_current"
-  end
+  echo "startup run $run aa $&run_aa ar $&run_ar ba $&run_ba br $&run_br outa $&run_outa outr $&run_outr tia_step $&tia_step chain_step $&chain_step chain_current $&chain_current"
   let next = $run + 1
   set run = "$&next"
 end
 
-* FIGURES
-* A constant-gm cell that did not start shows as a chain current far below its operating
-* point. Below 40 % of it the step ratio is pulled under its 0.8 limit.
-let startup_current = $worst_current / 0.5
-let step_ratio = $worst_step
-if startup_current < step_ratio
-  let step_ratio = startup_current
-end
-echo "b_active_op_v = $ref_ba"
-echo "b_replica_op_v = $ref_br"
-echo "chain_current_ratio = $worst_current"
-echo "memory_mv = $memory"
-echo "step_ratio = $&step_ratio"
+* benches/startup_post.py compares the runs from these lines and prints the figures
 .endc
 .end

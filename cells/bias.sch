@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1160 330 0 1 {name=l65 sig_type=std_logic lab=rs0}
 N 1120 300 1160 300 {lab=vss}
 C {devices/lab_pin.sym} 1160 300 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {K = 4} 1170 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 600 0 0 {name=R2 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 600 0 0 {name=R2 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 1100 570 1100 550 {lab=rs0}
 C {devices/lab_pin.sym} 1100 550 0 1 {name=l71 sig_type=std_logic lab=rs0}
 N 1100 630 1100 650 {lab=rs1}
@@ -89,28 +89,28 @@ C {devices/lab_pin.sym} 1100 650 0 1 {name=l73 sig_type=std_logic lab=rs1}
 N 1080 600 1040 600 {lab=vss}
 C {devices/lab_pin.sym} 1040 600 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {R_S is 5 units of the LA load resistor} 1170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 600 0 0 {name=R3 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1250 600 0 0 {name=R3 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 1250 570 1250 550 {lab=rs1}
 C {devices/lab_pin.sym} 1250 550 0 1 {name=l79 sig_type=std_logic lab=rs1}
 N 1250 630 1250 650 {lab=rs2}
 C {devices/lab_pin.sym} 1250 650 0 1 {name=l81 sig_type=std_logic lab=rs2}
 N 1230 600 1190 600 {lab=vss}
 C {devices/lab_pin.sym} 1190 600 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R4 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R4 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 1400 570 1400 550 {lab=rs2}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l86 sig_type=std_logic lab=rs2}
 N 1400 630 1400 650 {lab=rs3}
 C {devices/lab_pin.sym} 1400 650 0 1 {name=l88 sig_type=std_logic lab=rs3}
 N 1380 600 1340 600 {lab=vss}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1550 600 0 0 {name=R5 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 600 0 0 {name=R5 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 1550 570 1550 550 {lab=rs3}
 C {devices/lab_pin.sym} 1550 550 0 1 {name=l93 sig_type=std_logic lab=rs3}
 N 1550 630 1550 650 {lab=rs4}
 C {devices/lab_pin.sym} 1550 650 0 1 {name=l95 sig_type=std_logic lab=rs4}
 N 1530 600 1490 600 {lab=vss}
 C {devices/lab_pin.sym} 1490 600 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=R6 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=R6 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 1700 570 1700 550 {lab=rs4}
 C {devices/lab_pin.sym} 1700 550 0 1 {name=l100 sig_type=std_logic lab=rs4}
 N 1700 630 1700 650 {lab=vss}

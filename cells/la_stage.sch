@@ -11,15 +11,15 @@ C {devices/opin.sym} -400 120 0 0 {name=p_outn lab=outn}
 C {devices/ipin.sym} -400 160 0 0 {name=p_nb lab=nb}
 C {devices/iopin.sym} -400 200 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 0 -30 0 -50 {lab=vdd}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l2 sig_type=std_logic lab=vdd}
 N 0 30 0 50 {lab=outn}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l4 sig_type=std_logic lab=outn}
 N -20 0 -60 0 {lab=vss}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {R_L about 750 ohm. The same unit makes R_S in the bias cell, so gm R_L tracks} 70 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=1 L=1.14 model=res_high_po spiceprefix=X mult=1}
+T {R_L about 750 ohm. The same unit makes R_S in the bias cell, so gm R_L tracks. 3 um wide and 17 um2, because the first stage's load mismatch is divided only by R_D1 at the input} 70 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
 N 400 -30 400 -50 {lab=vdd}
 C {devices/lab_pin.sym} 400 -50 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 400 30 400 50 {lab=outp}

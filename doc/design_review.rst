@@ -60,8 +60,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R10
      - The offset list left out M1, M3 and the later stages.
      - low
-     - M3 at 5 um2, R_D1 5.73 um wide and 123 um2. The measured offset spread is 4.3 uA sigma at tt, above the 3 uA budget, and is still open.
-     - ``trim_dc`` offset_untrimmed (30 samples); the offset_drift miss in ``signoff/pending``
+     - M3 at 5 um2, R_D1 5.73 um wide and 123 um2. The first cut still spread 4.3 uA sigma at tt, because the LA load resistors were 1.1 um2. At 17 um2 the spread is 3.4 uA sigma, still above the 3 uA budget, and the drift row is met.
+     - ``trim_dc`` offset_untrimmed (30 samples at ss_cold); ``trim_drift``; ``doc/notes/offset_drift.md``
    * - S1
      - The search takes one dout sample a bit. With 0.65 uA rms of input noise and +0.4 uA of offset, the first trial reads low in about 16 % of searches and the residual becomes 0.9 uA. No bench has noise.
      - high

@@ -61,7 +61,7 @@ ebr br 0 value={{v(c3) - v(d3) / 2}}
 def figures(path):
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=path.parent)
     log = result.stdout + result.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M) if re.fullmatch(r"[-+.\deE]+", value)}
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M) if re.fullmatch(r"[-+.\deE]+", value)}
     return values, log
 
 
