@@ -1,9 +1,9 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -57,12 +57,6 @@ ebr br 0 value={{v(c3) - v(d3) / 2}}
     path.write_text(text)
     return path
 
-
-def figures(path):
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=path.parent)
-    log = result.stdout + result.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M) if re.fullmatch(r"[-+.\deE]+", value)}
-    return values, log
 
 
 def test_differential_loop_is_the_worse(tmp_path):

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,17 +28,6 @@ bdout dout 0 v = (time > t_ramp_start && v(light) > {switch_ua}u) ? vdd : 0
     path.write_text(text)
     return path
 
-
-def figures(path):
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=path.parent)
-    log = result.stdout + result.stderr
-    values = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values, log
 
 
 @pytest.mark.parametrize("switch_ua", [0.3, -0.3, 0.45])
