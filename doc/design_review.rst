@@ -87,3 +87,9 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - Logic timescale 1ns / 100ps, coarser than the bench's 20 ps largest analog step.
      - ``receive``; ``doc/notes/cosim_time_reversal.md``
+   * - F3
+     - The pb generator's nb sink sits at 0.30 V at ss_cold, near its saturation limit, and the reference loses about 1 uA to its 1 Mohm source shunt. The DAC step in the whole receiver is 0.44 to 0.48 uA instead of 0.5 uA, so thr_code = +30 sets 13.2 to 14.4 uA instead of 15 uA.
+     - medium
+     - None yet. The residual and decode rows pass with the smaller step. The sink's headroom and the reference's shunt are to be fixed with the corners.
+     - ``trim_dc`` (DAC full scale of each sign printed at every sample)
+

@@ -14,9 +14,32 @@ sylrx is a DC-coupled 500 Mb/s optical receiver hard macro for SKY130 1.8 V devi
 
 ## Results
 
-All figures come from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by `signoff run signoff/sylrx.toml` in CI. Nothing is drawn or extracted yet, so the extracted rows of the specification are not signed off.
+All figures come from the schematic (xschem netlists with junction areas and estimated wire loads). Nothing is drawn or extracted yet, so the rows that the specification gives after extraction are not signed off.
 
-RESULTS_TABLE
+The figures below are from the CI run of `signoff run signoff/sylrx.toml` on this commit (SIGNOFF OPEN: every unmet item is on the pending list). The source of every figure is the schematic.
+
+| Row (limit) | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Transimpedance, dBohm (>= 74) | ac | 83.3 | 83.1 | 83.0 | 83.4 | 80.6 |
+| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | 778 | 746 | 704 | 960 | 657 |
+| Peaking, dB (<= 1.5) | ac | 0.05 | 0.02 | 0.04 | 0.08 | 0.00 |
+| Input noise to 350 MHz, uA rms (<= 0.8, .noise estimate) | noise | | | 0.573 | | |
+| Bit errors, PRBS7 after the clocked search (0) | receive | 0 | 0 | 0 | 0 | 0 |
+| Search completes, code check within 0.5 uA (1) | receive | 1 | 1 | 1 | 1 | 1 |
+| Eye opening, UI (>= 0.7) | receive | 0.946 | 0.902 | 0.958 | 0.954 | 0.972 |
+| Supply power, mW (<= 16) | receive | 8.45 | | | | |
+| Local loop phase margin, deg (>= 45) | loop | 63.9 | 50.2 | 61.8 | 52.8 | 78.5 |
+| Local loop gain, dB (printed) | loop | 9.9 | 10.1 | 8.5 | 11.0 | 7.9 |
+| Start-up memory, mV (<= 2) | startup | 0.001 | 0.010 | 0.040 | 0.030 | 0.016 |
+| Start-up step ratio (>= 0.8) | startup | 0.959 | 1.000 | 0.995 | 0.992 | 0.979 |
+
+| Mismatch row (limit) | Bench | Samples | Result |
+|---|---|---|---|
+| Offset before trim, uA (printed) | trim_dc | 30 at ss_cold | -5.47 to +6.96, sigma 3.1 |
+| Residual after trim, uA (<= 0.5) | trim_dc | 30 at ss_cold | 0.20 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | 15 at ss_cold, 15 at ff_hot | 0.95 and 1.88 at worst |
+
+The receive bench ran the clocked search with the logic in the loop at every corner. With -3.3 uA injected it returned -7 at tt and ss_hot, -8 at ss_cold and -6 at ff_cold and ff_hot, where the nominal circuit's own offset adds to the injected one. The receive bench runs the search with three votes a bit, and production uses 255.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints. The mismatch rows use 30 fixed-seed samples at ss_cold (trim_dc) and 15 at ss_cold and ff_hot (trim_drift).
 
