@@ -59,26 +59,20 @@ ebr br 0 value={{v(c3) - v(d3) / 2}}
 
 
 
-def test_differential_loop_is_the_worse(tmp_path):
-    differential, common = (3.0, 50e6, 100e6), (8.0, 50e6, 2e9)
+@pytest.mark.parametrize("differential, common", [
+    ((3.0, 50e6, 100e6), (8.0, 50e6, 2e9)),
+    ((3.0, 50e6, 2e9), (8.0, 50e6, 150e6)),
+], ids=["differential_worse", "common_mode_worse"])
+def test_margins_and_the_worse_loop(tmp_path, differential, common):
     values, log = figures(deck(tmp_path, differential, common))
     gain_d, margin_d = analytic(differential[0], differential[1:])
-    _, margin_c = analytic(common[0], common[1:])
-    assert margin_d < margin_c
+    gain_c, margin_c = analytic(common[0], common[1:])
+    assert abs(margin_d - margin_c) > 10
     assert values["gain_db"] == pytest.approx(gain_d, abs=0.05), log
+    assert values["gain_cm_db"] == pytest.approx(gain_c, abs=0.05)
     assert values["pm_diff_deg"] == pytest.approx(margin_d, abs=0.5)
     assert values["pm_cm_deg"] == pytest.approx(margin_c, abs=0.5)
-    assert values["pm_deg"] == pytest.approx(margin_d, abs=0.5)
-
-
-def test_common_mode_loop_is_the_worse(tmp_path):
-    differential, common = (3.0, 50e6, 2e9), (8.0, 50e6, 150e6)
-    values, log = figures(deck(tmp_path, differential, common))
-    _, margin_d = analytic(differential[0], differential[1:])
-    _, margin_c = analytic(common[0], common[1:])
-    assert margin_c < margin_d
-    assert values["pm_deg"] == pytest.approx(margin_c, abs=0.5), log
-    assert values["gain_cm_db"] == pytest.approx(20 * math.log10(8.0), abs=0.05)
+    assert values["pm_deg"] == pytest.approx(min(margin_d, margin_c), abs=0.5)
 
 
 def test_margin_follows_the_second_pole(tmp_path):
