@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice) build/rx_core.spice
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl benches layout blocks crossed crossed-schematic signoff test clean
+.PHONY: all setup netlist rtl benches layout blocks crossed crossed-schematic signoff test typical datasheet clean
 
 all: netlist rtl benches layout
 
@@ -61,6 +61,17 @@ test: setup all
 
 signoff: setup all
 	signoff run signoff/sylrx.toml
+
+# MODEL RECORD AND DATASHEET
+# The logic bench reads the model at tt from python/sylrx/typical.json, which this copies from a sign-off run
+RESULTS ?= build/signoff/sylrx
+
+typical:
+	PYTHONPATH=python $(PYTHON) -m sylrx.model $(RESULTS)/spec/model/tt/parameters.json
+
+# the curves under doc/datasheet/, from the results of a whole sign-off run
+datasheet: layout
+	$(PYTHON) doc/datasheet.py $(RESULTS)
 
 # BLOCK BENCHES
 BLOCK_BENCHES := dac_dc dac_ac la_stage la_chain cml_buf cml_cmos bias_op bias_startup

@@ -48,9 +48,11 @@ bcode code 0 v = (-64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(co
 .include $ROOT/benches/receive_measure.inc
 
 .control
-save v(dout) v(code) v(done) i(vdd) v(vdd)
+save v(dout) v(code) v(done) i(vdd) v(vdd) v(xdut.bufp) v(xdut.bufn)
 run
 wrdata receive_dout.txt v(dout)
+* the buffer output, for the datasheet's eye
+wrdata receive_buffer.txt v(xdut.bufp)-v(xdut.bufn)
 * batch mode would run the transient again after this block, and the used logic cannot restart
 quit
 .endc

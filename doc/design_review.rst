@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - S1
      - The search takes one dout sample a bit. With 0.65 uA rms of input noise and +0.4 uA of offset, the first trial reads low in about 16 % of searches and the residual becomes 0.9 uA. No bench has noise.
      - high
-     - Each bit is decided by majority over VOTES synchronised samples (255 in production, 3 in the transistor bench). The logic bench with input noise is still to come.
-     - ``tests/test_search.py`` (seeded noisy comparator), ``tests/test_cosim.py`` (VOTES of 3 and 5); the noisy logic bench is in ``signoff/pending``
+     - Each bit is decided by majority over VOTES synchronised samples (2047 in production since C7, 3 in the transistor bench).
+     - ``tests/test_search.py`` (seeded noisy comparator), ``tests/test_cosim.py`` (VOTES of 3, 5 and 2047); the logic bench's noisy cases against the model
    * - S2
      - A constant-gm cell that never starts leaves the LA dead, yet startup_latch and startup_stick read only TIA nodes and pass.
      - high
@@ -117,3 +117,23 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - The crossing configuration ``benches/crossed/crossed.toml`` keeps the loop row at every crossing and is run on the schematic and on the extracted core.
      - ``make crossed-schematic`` and ``make crossed``; ``doc/crossed_corners.md``
+   * - C6
+     - The command benches drove libngspice, which reads no ``.spiceinit``, so the SKY130 models ran without the kit's HSPICE compatibility while the plain decks ran with it. On the same netlist the chain read 87.5 dBohm and 571 MHz at tt in the library and 84.7 dBohm and 593 MHz in the deck, so the trim benches took their DC figures from another reading of the models.
+     - high
+     - ``Ngspice`` sources signoff's ``.spiceinit`` when signoff runs the bench, and sets the kit's options itself otherwise. DC sweeps then restart with gmin stepping at every point, so thresholds are found by bisection on operating points.
+     - the model bench, whose chain must read what the ac deck reads; ``threshold``, ``trim_dc`` and ``trim_drift``; ``doc/notes/ngspice_compatibility.md``
+   * - C7
+     - The noise row stops at 350 MHz, but the comparator sees the whole chain. The input-referred density rises with frequency across the photodiode's 2.15 pF, and the whole-band noise is 2.6 uA rms at tt on the transistors (a .noise run of the whole macro to 30 GHz). With 255 votes a bit, the model's trim yield is 97.0 % at tt and 95.5 % at ff_hot, and its sensitivity at BER 1e-12 is 37 uA pp.
+     - high
+     - trim_ctrl's default vote count is 2047, which gives a trim yield of 99.999 % at tt in the model. The sensitivity stretch row stays unmet, because a band limit alone reaches only about 16 uA pp while the bandwidth row holds.
+     - ``model`` (trim_yield, sensitivity, decision noise at every corner); the logic bench's noisy cases against the model's exact search statistics; ``doc/notes/decision_noise.md``
+   * - F4
+     - A logic slip that drops the -64 to -63 clamp of the search result sends c = -64 into the adder, which shows on code_out and the DAC pins only while thr_code is above 0.
+     - medium
+     - Planted as ``tests/faults/trim_clamp_dropped.patch``. The logic bench checks code_out and the DAC pins at thr_code 0, +30 and -30 after every search.
+     - ``logic`` (the fault check of ``signoff/sylrx.toml``)
+   * - F5
+     - Load resistors of every LA stage drawn at half length halve each stage's gain.
+     - medium
+     - Planted as ``tests/faults/la_load_half.patch``. The chain loses 12.2 dB at tt, and the model's transimpedance moves with it.
+     - ``transimpedance`` (the fault check of ``signoff/sylrx.toml``); the model bench

@@ -15,7 +15,7 @@ VVP = ROOT / "build" / "trim_ctrl.vvp"
 VDD = 1.8
 CLOCK_NS = 20.0
 FIRST_EDGE_NS = 70.0  # first rising clock edge that sees trim_start high
-PRODUCTION_VOTES = 255
+PRODUCTION_VOTES = 2047
 MEASURES = ["reset_code", "reset_dac", "reset_done", *(f"trial{step}" for step in range(7)), "search_half",
             "done_at", "code_out", "dac_code", "trim_done", "dac_half", "held_code", "held_dac",
             "after_code", "after_dac", "after_done", "after_half"]
@@ -162,7 +162,7 @@ def test_voted_search(voted_vvp, tmp_path, votes, flips, offset_ua, expected):
     check_voted(found, votes, flips, offset_ua, expected)
 
 
-@pytest.mark.parametrize("flips, expected", [(127, 10), (128, -63)])
+@pytest.mark.parametrize("flips, expected", [(1023, 10), (1024, -63)])
 def test_production_search(production_vvp, tmp_path, flips, expected):
     found = run_voted(production_vvp, tmp_path, PRODUCTION_VOTES, flips, 5.0)
     check_voted(found, PRODUCTION_VOTES, flips, 5.0, expected)

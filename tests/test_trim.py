@@ -1,35 +1,24 @@
 import pytest
 
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import check_core, crossing
+from sylrx.trim import bisect, check_core
 
 
-def test_crossing_interpolates_between_samples():
-    assert crossing([0.0, 1.0, 2.0], [0.0, 0.0, 1.8], 0.9) == pytest.approx(1.5)
+def test_bisect_finds_the_edge():
+    assert bisect(lambda current: current > 1.234, -64.0, 64.0) == pytest.approx(1.234, abs=0.002)
 
 
-def test_crossing_takes_the_rising_edge_only():
-    x = [0.0, 1.0, 2.0, 3.0, 4.0]
-    y = [1.8, 0.0, 0.0, 1.8, 1.8]
-    assert crossing(x, y, 0.9) == pytest.approx(2.5)
+def test_bisect_keeps_the_sign_of_negative_currents():
+    assert bisect(lambda current: current > -17.5, -64.0, 64.0) == pytest.approx(-17.5, abs=0.002)
 
 
-def test_crossing_keeps_the_sign_of_negative_currents():
-    assert crossing([-3.0, -2.0, -1.0], [0.0, 0.0, 1.0], 0.5) == pytest.approx(-1.5)
-
-
-def test_crossing_without_an_edge_fails():
+def test_bisect_without_a_rising_edge_fails():
     with pytest.raises(ValueError):
-        crossing([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.9)
+        bisect(lambda current: False, -64.0, 64.0)
     with pytest.raises(ValueError):
-        crossing([0.0, 1.0, 2.0], [1.8, 1.0, 0.0], 0.9)
-
-
-def test_crossing_of_garbled_input_fails():
+        bisect(lambda current: True, -64.0, 64.0)
     with pytest.raises(ValueError):
-        crossing([0.0, 1.0], [0.0], 0.5)
-    with pytest.raises(ValueError):
-        crossing([], [], 0.5)
+        bisect(lambda current: current < 3.0, -64.0, 64.0)
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,7 @@
 import ctypes
+import os
 import re
+from pathlib import Path
 
 LIBRARY = "libngspice.so"
 
@@ -46,6 +48,16 @@ class Ngspice:
         Ngspice._library = library
         self.library = library
         self.command("set num_threads=1")
+
+        # The shared library reads no .spiceinit, and without the kit's HSPICE compatibility the
+        # SKY130 models give another operating point (2.8 dB more transimpedance). signoff's own
+        # .spiceinit is sourced when signoff runs the bench, and the kit's two settings otherwise.
+        userinit = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if os.environ.get("SPICE_USERINIT_DIR") and userinit.is_file():
+            self.command(f"source {userinit}")
+        else:
+            self.command("set ngbehavior=hsa")
+            self.command("set ng_nomodcheck")
 
     def _print(self, text, _id, _user):
         line = text.decode(errors="replace")

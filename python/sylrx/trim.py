@@ -6,20 +6,20 @@ from sylrx.ngspice import Ngspice, SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
 SPAN_UA = 64.0
-COARSE_UA = 0.25
-FINE_STEPS = 100
+RESOLUTION_UA = 0.002
 
 
-def crossing(x, y, level):
-    """x where y first rises through level, by linear interpolation between samples."""
-    if len(x) != len(y) or len(x) < 2:
-        raise ValueError("crossing needs two equal sequences of at least two samples")
-    for index in range(1, len(x)):
-        low, high = y[index - 1], y[index]
-        if low < level <= high:
-            share = (level - low) / (high - low)
-            return x[index - 1] + share * (x[index] - x[index - 1])
-    raise ValueError(f"no rising crossing of {level}")
+def bisect(high_at, low_ua, high_ua, resolution_ua=RESOLUTION_UA):
+    """Midpoint of the last bracket where high_at(current) turns from False to True."""
+    if high_at(low_ua) or not high_at(high_ua):
+        raise ValueError(f"no rising edge between {low_ua} and {high_ua} uA")
+    while high_ua - low_ua > resolution_ua:
+        middle = (low_ua + high_ua) / 2
+        if high_at(middle):
+            high_ua = middle
+        else:
+            low_ua = middle
+    return (low_ua + high_ua) / 2
 
 
 def check_core(netlist, includes):
@@ -86,18 +86,19 @@ class Receiver:
         self.spice.command("op")
         return self.spice.value("v(dout)") > self.vdd / 2
 
-    def _sweep(self, start_ua, stop_ua, step_ua):
-        self.spice.command(f"dc itest {start_ua}u {stop_ua}u {step_ua}u")
-        return [value * 1e6 for value in self.spice.vector("i-sweep")], self.spice.vector("v(dout)")
+    def high_at(self, current_ua):
+        self.spice.command(f"alter itest dc = {current_ua * 1e-6}")
+        self.spice.command("op")
+        return self.spice.value("v(dout)") > self.vdd / 2
 
     def threshold_ua(self, code, half=False):
-        """Input current at which dout rises, found by a coarse and then a fine sweep."""
+        """Input current at which dout turns high, by bisection on operating points.
+
+        With the kit's HSPICE compatibility every point of a DC sweep restarts with gmin stepping,
+        so separate operating points cost the same and a bisection needs far fewer of them.
+        """
         self.set_code(code, half)
-        current, dout = self._sweep(-SPAN_UA, SPAN_UA, COARSE_UA)
-        rough = crossing(current, dout, self.vdd / 2)
-        start = rough - 2 * COARSE_UA
-        current, dout = self._sweep(start, start + 4 * COARSE_UA, 4 * COARSE_UA / FINE_STEPS)
-        return crossing(current, dout, self.vdd / 2)
+        return bisect(self.high_at, -SPAN_UA, SPAN_UA)
 
     def offset_ua(self, code=0):
         """Signed dark offset left with the code applied and the half unit off."""
@@ -108,8 +109,8 @@ class Receiver:
         return search.search(self.dout)
 
 
-def signoff_environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+def signoff_environment(*extra):
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", *extra]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")

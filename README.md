@@ -14,11 +14,11 @@ sylrx is a DC-coupled 500 Mb/s optical receiver hard macro for SKY130 1.8 V devi
 
 The core (both TIA halves, the cross-coupled pair, the trim DAC and the replica's MIM) is drawn in Magic by `layout/rx_core.tcl`. The halves are mirror images about the centre line with the pair on it, and the 63 DAC units and the half unit form one common-centroid array under a ring of dummies, with the MIM above it. The core measures 126.9 by 184.6 um (23,432 um2).
 
-![rx_core layout](doc/layout_rx_core.png)
+![rx_core layout](doc/datasheet/layout.png)
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/sylrx.toml` on this commit (SIGNOFF OPEN: every unmet item is on the pending list). In every row rx_core is simulated from its extracted layout (Magic, capacitance only); the limiting amplifier, the CML stages and bias are schematic. The source column says "extracted" for that.
+The figures below come from `signoff run signoff/sylrx.toml` on this commit, which ended SIGNOFF PASS, and the same figures are printed by CI. In every transistor row rx_core is simulated from its extracted layout (Magic, capacitance only), and the limiting amplifier, the CML stages and bias from their schematics. The source column says "extracted" for that. signoff's own table marks these rows "schematic", because not every cell of the netlist is extracted. `doc/datasheet.md` has the curves and says how each figure was made.
 
 | Row (limit) | Bench | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -33,32 +33,53 @@ The figures below come from the CI run of `signoff run signoff/sylrx.toml` on th
 | Local loop phase margin, deg (>= 45) | loop | extracted | 73.6 | 62.1 | 71.6 | 69.3 | 89.1 |
 | Local loop gain, dB (printed) | loop | extracted | 9.0 | 9.3 | 7.9 | 10.3 | 7.9 |
 | Start-up memory, mV (<= 2) | startup | extracted | 0.01 | 0.04 | 0.02 | 0.01 | 0.01 |
-| Start-up step ratio (>= 0.8) | startup | extracted | 1.000 | 0.995 | 0.999 | 0.950 | 0.956 |
-| Threshold at thr_code +30, uA (15 +/- 0.5) | threshold | extracted | 15.02 | 14.73 | 15.14 | 15.04 | 15.12 |
-| DAC full scale, code +63 / -63, uA (printed) | threshold | extracted | 31.6 / -31.7 | 30.9 / -30.9 | 31.7 / -31.6 | 31.7 / -31.9 | 32.0 / -32.5 |
+| Start-up step ratio (>= 0.8) | startup | extracted | 1.000 | 0.995 | 0.999 | 0.951 | 0.956 |
+| Threshold at thr_code +30, uA (15 +/- 0.5) | threshold | extracted | 14.98 | 14.73 | 15.14 | 14.91 | 14.94 |
+| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 1.6 | 5.9 | 1.9 | 2.5 | 0.6 |
+| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 604 / 595 | 583 / 550 | 554 / 544 | 707 / 725 | 607 / 603 |
+| Sensitivity at BER 1e-12, uA pp (<= 12, stretch) | model | model | 36.9 (missed) | 33.5 | 40.4 | 38.1 | 42.5 |
+| Trim yield, % (printed) | model | model | 99.999 | 100.0 | 99.998 | 99.999 | 99.996 |
+| Noise over the whole band, uA rms (printed) | model | model | 2.40 | 2.11 | 2.62 | 2.47 | 2.69 |
+| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 3.22 | 3.09 | 2.89 | 3.61 | 3.49 |
+
+The sensitivity and trim yield rows are judged at tt, and the model prints them at every corner.
 
 | Mismatch row (limit) | Bench | Source | Samples | Result |
 |---|---|---|---|---|
-| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -8.56 to +6.81, sigma 3.0 |
-| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.24 at worst |
-| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.17 at worst |
+| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -6.36 to +7.10, sigma 3.44 |
+| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.251 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.04 at worst |
+
+| Logic row (limit) | Bench | Result |
+|---|---|---|
+| Failed tests of the cocotb bench around the model (0) | logic | 0 of 9 tests, 205,132 checks over 1,748 searches |
+| Outputs unknown after reset (0) | logic_reset | 0 over 14,361 clock edges |
+| Routing and antenna violations (0) | flow | 0 |
+| Worst setup slack, slow and fast, 5 % derate, ns (>= 0) | flow | 3.075 (slow) |
+| Worst hold slack, slow and fast, 5 % derate, ns (>= 0) | flow | 0.160 (fast) |
 
 The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and its loop bench driven from bias and loaded by la_input. Its loop phase margin is 62.1 to 89.1 deg over the corners. signoff counts that row as met on the schematic because bias and la_input have no layout, so it is listed as a tool item in `signoff/pending`.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with three votes a bit where production uses 255. The offset spread before trim is above the plan's 3 uA budget in longer runs (3.5 uA sigma over 60 samples of a DC deck); `doc/notes/offset_spread.md` gives the shares and the reason. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`.
+### Misses and open points
+
+- The sensitivity stretch row is missed by a factor of three. The noise row stops at 350 MHz, but the input-referred density rises with frequency across the photodiode's capacitance and the chain keeps gain to about 2 GHz, so the comparator sees 2.1 to 2.7 uA rms. The receiver decodes 30 uA pp in every (noiseless) transistor run, but the model puts the BER there near 1e-9. A band limit alone cannot reach 12 uA pp while the bandwidth row holds; `doc/notes/decision_noise.md` gives the analysis.
+- The same noise reaches the trim search, so trim_ctrl votes 2047 times a bit. With 255 votes the model's trim yield was 97.0 % at tt.
+- The offset spread before trim is 3.44 uA sigma in trim_dc's 30 samples and 3.09 uA from the model's block samples at ss_cold, above the plan's 3 uA budget. The residual row is met in every sample; `doc/notes/offset_spread.md` gives the shares.
+
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with three votes a bit where production uses 2047, because its transient is noiseless. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-The machine needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, KLayout, netgen, the SKY130 PDK under `PDK_ROOT`, Python 3 and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The machine needs ngspice with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, KLayout, netgen, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, Python 3 and `signoff`, the project's sign-off tool. The Python packages (numpy, scipy, matplotlib, cocotb and pytest) come from PyPI through `make setup`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
 make signoff     # installs the Python packages, builds everything, runs the sign-off
 make test        # installs the Python packages, builds everything, runs the tests
 ```
 
-`make layout` draws the core into `build/layout/`. `make blocks` runs the block benches under `benches/blocks/` at every corner, and `make crossed` and `make crossed-schematic` run the crossed corners. CI (`.ci/run`) installs what it uses, calls `make test` and then `signoff run` on every configuration in `signoff/`.
+`make layout` draws the core into `build/layout/`. `make blocks` runs the block benches under `benches/blocks/` at every corner, and `make crossed` and `make crossed-schematic` run the crossed corners. After a sign-off run, `make datasheet` draws the curves under `doc/datasheet/` from its results, and `make typical` copies the model's parameters at tt into `python/sylrx/typical.json`, which the logic bench reads. `python3 flow/run.py` runs the stock OpenROAD flow of trim_ctrl by hand. CI (`.ci/run`) installs what it uses, calls `make test`, runs `signoff run` on every configuration in `signoff/`, and draws the datasheet curves from that run into `build/`.
 
 ## Layout of the sources
 
@@ -68,11 +89,12 @@ make test        # installs the Python packages, builds everything, runs the tes
 | `layout/` | Magic Tcl of the core: `rx_core` (top), `tia_half`, `tia_xpair`, `dac` |
 | `spice/` | hand-written levels above them: `rx_core`, `la`, `sylrx` |
 | `rtl/trim_ctrl.sv` | trim logic: synchroniser, search, threshold adder, DAC drive |
-| `benches/` | ngspice decks and command benches of the rows, and the receive bench's logic wrapper |
-| `python/sylrx/` | search definition, measurement code, stimulus writer, in-process ngspice |
+| `flow/` | stock OpenROAD flow of trim_ctrl: config, constraints and the script |
+| `benches/` | ngspice decks and command benches of the rows, the model bench, the cocotb bench and reset test of the logic, and the receive bench's logic wrapper |
+| `python/sylrx/` | model, search definition, measurement code, stimulus writer, datasheet curves, in-process ngspice |
 | `tests/` | pytest tests, co-simulation cases and planted faults |
 | `signoff/` | sign-off configurations (`sylrx` for the macro, `sylrx_core` for the drawn core), the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet and its curves, design review table and design notes |
 
 ## Pins
 

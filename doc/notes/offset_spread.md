@@ -28,3 +28,7 @@ We made the first stage a cell of its own, la_input, with the pair at W=40 L=0.3
 ## What is left
 
 The spread stays above the plan's 3 uA. The next steps would be a larger R_D1, which divides every later offset but lowers the TIA output's common mode at ss_hot, or a still larger first pair, which loads the TIA output. We stopped here because the positive trim range above the default threshold (+16.75 uA) is 4.8 sigma at 3.5 uA and the residual row is met in every sample.
+
+## With the kit's compatibility mode
+
+The trim benches later moved to the kit's HSPICE compatibility (see the compatibility note). trim_dc's 30 samples at ss_cold now read -6.36 to +7.10 uA, sigma 3.44 uA. The model bench draws 30 mismatch samples of each block and reads 3.09 uA at ss_cold, with the TIA at 2.07, la_input at 1.60 and the later stages at 1.44 uA.

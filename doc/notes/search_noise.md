@@ -32,3 +32,7 @@ Production uses the default of 255. The receive bench needs a short count (3), s
 | Yosys synthesis, VOTES = 255 | 240 cells, 43 flops, no latch |
 
 Note that the vote only averages noise that is independent from one read to the next, 20 ns apart. Noise that stays correlated over the 5.1 us of a step, such as flicker noise, acts as offset and is not reduced. The Python check draws independent reads, so it does not cover that part.
+
+## Production count raised to 2047
+
+The model later showed that the noise at the decision is the whole chain's, 2.4 uA rms at tt rather than the 0.65 uA budget (see the decision noise note). With 255 votes the model's trim yield is 97.0 % at tt, and with 2047 it is 99.999 %. VOTES now defaults to 2047, so a step holds 2050 clocks and a search 14350 (287 us at 50 MHz). The co-simulation test of the default build runs with 2047 votes and 1023 or 1024 of them inverted.
