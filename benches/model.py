@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from sylrx import model, search
+from sylrx import model
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import check_core, signoff_environment
+from sylrx.trim import CODE_PINS, check_core, pin_levels, signoff_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 MISMATCH_SAMPLES = 30
@@ -129,9 +129,7 @@ class Bench:
                 "transimpedance_ohm": transimpedance * 1e6}
 
     def set_code(self, code, half):
-        sign, magnitude = search.sign_magnitude(code)
-        levels = [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)] + [int(half)]
-        for name, level in zip(CODE_PINS, levels):
+        for name, level in zip(CODE_PINS, pin_levels(code, half)):
             self.spice.command(f"alter v{name} dc = {level * self.vdd}")
 
     # STAGES
@@ -187,13 +185,8 @@ class Bench:
         return np.array(samples)
 
 
-CODE_PINS = ["sign", "m5", "m4", "m3", "m2", "m1", "m0", "half"]
-
-
 def code_sources(code):
-    sign, magnitude = search.sign_magnitude(code)
-    levels = [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)] + [0]
-    return [f"v{name} {name} 0 {{{level} * vdd}}" for name, level in zip(CODE_PINS, levels)]
+    return [f"v{name} {name} 0 {{{level} * vdd}}" for name, level in zip(CODE_PINS, pin_levels(code, False))]
 
 
 def main():

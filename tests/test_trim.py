@@ -1,7 +1,7 @@
 import pytest
 
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import bisect, check_core
+from sylrx.trim import bisect, check_core, pin_levels
 
 
 def test_bisect_finds_the_edge():
@@ -73,3 +73,10 @@ def test_a_second_or_missing_core_fails(tmp_path, netlist_text, own_text):
     own.write_text(own_text)
     with pytest.raises(SimulationError):
         check_core(netlist, [own])
+
+
+def test_pin_levels_of_signed_codes():
+    assert pin_levels(37, False) == [0, 1, 0, 0, 1, 0, 1, 0]
+    assert pin_levels(-37, True) == [1, 1, 0, 0, 1, 0, 1, 1]
+    with pytest.raises(ValueError):
+        pin_levels(64, False)

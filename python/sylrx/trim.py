@@ -7,6 +7,13 @@ from sylrx.ngspice import Ngspice, SimulationError
 ROOT = Path(__file__).resolve().parents[2]
 SPAN_UA = 64.0
 RESOLUTION_UA = 0.002
+CODE_PINS = ["sign", "m5", "m4", "m3", "m2", "m1", "m0", "half"]
+
+
+def pin_levels(code, half):
+    """Logic level of each DAC input in CODE_PINS order for a signed code."""
+    sign, magnitude = search.sign_magnitude(code)
+    return [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)] + [int(bool(half))]
 
 
 def bisect(high_at, low_ua, high_ua, resolution_ua=RESOLUTION_UA):
@@ -59,21 +66,15 @@ class Receiver:
             "itest 0 ina dc 0",
             "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx",
             "cdout dout 0 10f",
-            *[f"v{name} {name} 0 0" for name in self.inputs()],
+            *[f"v{name} {name} 0 0" for name in CODE_PINS],
             ".end",
             "",
         ]))
         self.spice = Ngspice(log)
         self.spice.load(deck)
 
-    @staticmethod
-    def inputs():
-        return ["sign", "m5", "m4", "m3", "m2", "m1", "m0", "half"]
-
     def set_code(self, code, half):
-        sign, magnitude = search.sign_magnitude(code)
-        levels = [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)] + [int(bool(half))]
-        for name, level in zip(self.inputs(), levels):
+        for name, level in zip(CODE_PINS, pin_levels(code, half)):
             self.spice.command(f"alter v{name} dc = {level * self.vdd}")
 
     def set_temperature(self, celsius):
