@@ -12,7 +12,8 @@ namespace eval tia {
         MIM {w 16.4 l 16.4 nx 2 ny 2}
     }
     variable channel 2.7        ;# between the halves and the DAC, for the input wires
-    variable mim_margin 6.8     ;# from the DAC's top edge to the capacitor's
+    variable mim_clearance 1.5  ;# from the input wires down to the bottom plates, 1.2 at least
+    variable mim_contact 0.72   ;# top-plate contact, two by two cuts
     variable strap 2.0          ;# width of the supply straps beside the DAC
 }
 
@@ -38,12 +39,14 @@ proc tia::label_rect {labels name dy} {
 
 # THE CORE
 # The halves are mirror images about x = 0 with the pair between them, and the DAC is centred below.
-# The replica's 2.15 pF MIM lies over the DAC's array, centred on x = 0 in metal 3 and 4, which the DAC
-# leaves free, so that it loads neither half's own layout and the halves stay symmetric.
+# The replica's 2.15 pF MIM lies over the DAC's array in metal 3 and 4, which the DAC leaves free, so that
+# it loads neither half's own layout and the halves stay symmetric. It sits just below the replica's input
+# wire, which its top plates reach by a short riser.
 proc tia::rx_core {} {
     variable core_size
     variable channel
-    variable mim_margin
+    variable mim_clearance
+    variable mim_contact
     variable strap
     variable gap
 
@@ -125,21 +128,55 @@ proc tia::rx_core {} {
     }
 
     # REPLICA CAPACITOR
-    # Its four units are tied by metal 3 across the gaps between their bottom plates and by a metal 4
-    # bar through the middle, where the generator leaves the top plates' joints free of other metal 4.
-    make MIM cap_mim_m3_1 [dict merge [dict get $core_size MIM] {bconnect 0}]
-    set y_mim [expr {$y_dac + $dac_top - $mim_margin - [value MIM hy]}]
-    put MIM 0 $y_mim
-    lassign [value MIM box] -> mim_bottom mim_x mim_top
-    set mim_y [expr {($mim_top - $mim_bottom) / 2.0}]
-    rect metal3 -0.7 [expr {$y_mim - $mim_y + 0.5}] 0.7 [expr {$y_mim + $mim_y - 0.5}]
+    # The units are painted here rather than made by the generator. Its top-plate contact covers the
+    # whole plate, and Magic's capacitance rules do not see the top plate between metal 3 and metal 4,
+    # so it counts about 25 fF a unit of metal 4 over the bottom plate beside the model's own value.
+    # Small contacts at the inner corners, tied by short metal 4 across the gaps, leave about 2 fF.
+    set mim [dict get $core_size MIM]
+    if {[dict get $mim nx] != 2 || [dict get $mim ny] != 2} {
+        error "the replica capacitor is wired as two by two units"
+    }
+    set w [dict get $mim w]
+    set l [dict get $mim l]
+    set margin 0.2              ;# of each plate beyond the one above it
+    set space 1.2               ;# between bottom plates
+    set x_mim [expr {$shift - [dict get $half in] + 0.7}]
+    set y_mim [expr {$y_channel - 0.2 - $mim_clearance - $l - 2 * $margin - $space / 2.0}]
+    set unit_x [expr {$w / 2.0 + $margin + $space / 2.0}]
+    set unit_y [expr {$l / 2.0 + $margin + $space / 2.0}]
+    foreach side_x {-1 1} {
+        foreach side_y {-1 1} {
+            set x [expr {$x_mim + $side_x * $unit_x}]
+            set y [expr {$y_mim + $side_y * $unit_y}]
+            rect metal3 [expr {$x - $w / 2.0 - $margin}] [expr {$y - $l / 2.0 - $margin}] \
+                [expr {$x + $w / 2.0 + $margin}] [expr {$y + $l / 2.0 + $margin}]
+            rect mimcap [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
+        }
+    }
+
+    # top-plate contacts and their joints
+    set half_contact [expr {$mim_contact / 2.0}]
+    set inner [expr {$space / 2.0 + 2 * $margin + $half_contact}]
+    set outer [expr {$space / 2.0 + $l - $half_contact}]
+    foreach side_x {-1 1} {
+        set x [expr {$x_mim + $side_x * $inner}]
+        foreach offset [list [expr {-$inner}] $inner $outer] {
+            square mimcc $x [expr {$y_mim + $offset}] $half_contact
+            square metal4 $x [expr {$y_mim + $offset}] [expr {$half_contact + 0.005}]
+        }
+        segment metal4 0.4 $x [expr {$y_mim - $inner}] $x [expr {$y_mim + $inner}]
+    }
+    set y_top [expr {$y_mim + $outer}]
+    segment metal4 0.4 [expr {$x_mim - $inner}] $y_top [expr {$x_mim + $inner}] $y_top
+    segment metal4 0.4 $x_mim $y_top $x_mim $y_channel
+    via3 $x_mim $y_channel
+
+    # bottom plates to the vdd straps, clear of the metal 4 joints
     set x_vdd [expr {$dac_right + 1.5 + 1.5 * $strap}]
     set vdd_edge [expr {$x_vdd + $strap / 2.0}]
-    rect metal3 -$vdd_edge [expr {$y_mim - 0.7}] $vdd_edge [expr {$y_mim + 0.7}]
-    set x_top [expr {$mim_x + 1.2}]
-    segment metal4 0.4 [expr {1.5 - $mim_x}] $y_mim $x_top $y_mim
-    segment metal4 0.4 $x_top $y_mim $x_top $y_channel
-    via3 $x_top $y_channel
+    set clear [expr {$inner + 1.5}]
+    rect metal3 -$vdd_edge [expr {$y_mim - 0.7}] [expr {$x_mim - $clear}] [expr {$y_mim + 0.7}]
+    rect metal3 [expr {$x_mim + $clear}] [expr {$y_mim - 0.7}] $vdd_edge [expr {$y_mim + 0.7}]
 
     # SUPPLIES
     # Straps outside the DAC carry vss up from its bottom rail to the halves' rail, and vdd up to the top rail.
