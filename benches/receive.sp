@@ -43,7 +43,8 @@ rhalf drive_half half 500
 * READOUT OF CODE_OUT
 bcode code 0 v = (-64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
 
-.tran 10p {t_stop} 0 20p
+* A 50 ps step limit leaves 40 points a bit; against a 20 ps limit the eye moves by less than 1 ps.
+.tran 10p {t_stop} 0 50p
 
 .include $ROOT/benches/receive_measure.inc
 

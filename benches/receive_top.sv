@@ -37,8 +37,9 @@ module receive_top (
 
   assign thr_code = check ? 7'sd0 : (use_fuse ? fuse : PRODUCTION_CODE);
 
-  // Three votes a bit keep the transistor-level search short; production uses the default
-  trim_ctrl #(.VOTES(3)) trim (
+  // One vote a bit, because the transient is noiseless and a single read decides each bit; production
+  // keeps the default count
+  trim_ctrl #(.VOTES(1)) trim (
       .clk, .rst_n, .trim_start, .dout, .thr_code, .code_out, .trim_done, .dac_sign, .dac_mag, .dac_half
   );
 

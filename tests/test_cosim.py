@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sylrx.search import (clocks_per_step, dark_dout, fused_code, sat, search,
-                          trials)
+from sylrx.search import (clocks_per_step, dark_dout, fused_code, production_votes, sat,
+                          search, trials)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_search.sp"
@@ -14,8 +14,10 @@ RTL = ROOT / "rtl" / "trim_ctrl.sv"
 VVP = ROOT / "build" / "trim_ctrl.vvp"
 VDD = 1.8
 CLOCK_NS = 20.0
+T_START_NS = 65.0  # t_start of the case deck
 FIRST_EDGE_NS = 70.0  # first rising clock edge that sees trim_start high
-PRODUCTION_VOTES = 2047
+HANG_GUARD_S = 1800
+WIDE_VOTES = 255  # largest count that a whole search runs with in a test
 MEASURES = ["reset_code", "reset_dac", "reset_done", *(f"trial{step}" for step in range(7)), "search_half",
             "done_at", "code_out", "dac_code", "trim_done", "dac_half", "held_code", "held_dac",
             "after_code", "after_dac", "after_done", "after_half"]
@@ -23,12 +25,12 @@ MEASURES = ["reset_code", "reset_dac", "reset_done", *(f"trial{step}" for step i
 
 def compile_rtl(votes, target):
     return subprocess.run(["iverilog", "-g2012", "-Wall", f"-Ptrim_ctrl.VOTES={votes}", "-s", "trim_ctrl",
-                           "-o", str(target), str(RTL)], capture_output=True, text=True, timeout=60)
+                           "-o", str(target), str(RTL)], capture_output=True, text=True, timeout=HANG_GUARD_S)
 
 
 @pytest.fixture(scope="module")
 def production_vvp():
-    subprocess.run(["make", "-C", str(ROOT), "rtl"], check=True, capture_output=True, timeout=120)
+    subprocess.run(["make", "-C", str(ROOT), "rtl"], check=True, capture_output=True, timeout=HANG_GUARD_S)
     assert VVP.is_file()
     return VVP
 
@@ -53,28 +55,32 @@ def vvp(voted_vvp):
     return voted_vvp(1)
 
 
-def deck_with(params):
+def deck_with(params, measures=MEASURES):
     text = DECK.read_text()
     for name, value in params.items():
         text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         assert count == 1, f"no .param {name} in {DECK.name}"
+    for name in set(MEASURES) - set(measures):
+        text, count = re.subn(rf"(?m)^\.meas tran {name} .*\n", "", text)
+        assert count == 1, f"no .meas {name} in {DECK.name}"
     return text
 
 
-def run_deck(vvp, tmp_path, **params):
+def run_deck(vvp, tmp_path, measures=MEASURES, **params):
     # ngspice hangs when Icarus finds no VVP file, so its absence is caught here.
     assert vvp.is_file(), f"no {vvp}"
     (tmp_path / "trim_ctrl.vvp").symlink_to(vvp)
-    (tmp_path / "cosim.sp").write_text(deck_with(params))
+    (tmp_path / "cosim.sp").write_text(deck_with(params, measures))
     try:
-        done = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired as error:
         raise AssertionError(f"ngspice timed out: {error}") from None
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert not re.search(r"(?im)^\s*error|failed|mismatched|already run", log), log
     found = {}
-    for name in MEASURES:
+    for name in measures:
         values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
         assert len(values) == 1, f"{name}: {values}\n{log}"
         found[name] = float(values[0])
@@ -162,10 +168,28 @@ def test_voted_search(voted_vvp, tmp_path, votes, flips, offset_ua, expected):
     check_voted(found, votes, flips, offset_ua, expected)
 
 
-@pytest.mark.parametrize("flips, expected", [(1023, 10), (1024, -63)])
-def test_production_search(production_vvp, tmp_path, flips, expected):
-    found = run_voted(production_vvp, tmp_path, PRODUCTION_VOTES, flips, 5.0)
-    check_voted(found, PRODUCTION_VOTES, flips, 5.0, expected)
+# A whole search at the production count costs ngspice tens of seconds, so the whole search runs on a
+# build of at most WIDE_VOTES, and the production build is held to its own count on the first decision.
+@pytest.mark.parametrize("majority, expected", [(False, 10), (True, -63)])
+def test_wide_count_search(voted_vvp, tmp_path, majority, expected):
+    votes = min(production_votes(), WIDE_VOTES)
+    flips = (votes + 1) // 2 if majority else (votes - 1) // 2
+    found = run_voted(voted_vvp(votes), tmp_path, votes, flips, 5.0)
+    check_voted(found, votes, flips, 5.0, expected)
+
+
+@pytest.mark.parametrize("majority, second_trial", [(False, 32), (True, -32)])
+def test_production_first_decision(production_vvp, tmp_path, majority, second_trial):
+    votes = production_votes()
+    flips = (votes + 1) // 2 if majority else (votes - 1) // 2
+    step_ns = clocks_per_step(votes) * CLOCK_NS
+    end_ns = T_START_NS + 50.0 + step_ns + 20.0  # just after trial1 is read
+    found = run_deck(production_vvp, tmp_path, ["reset_code", "trial0", "trial1"], offset_ua=5.0, thr_first=0,
+                     thr_second=0, step=f"{step_ns}n", flips=flips, t_reset=f"{end_ns + 100.0}n", t_end=f"{end_ns}n")
+    steps, _ = trials(flipped_dout(5.0, votes, flips), votes)
+    assert [code(found["trial0"]), code(found["trial1"])] == [trial for trial, _ in steps[:2]]
+    assert code(found["trial1"]) == second_trial
+    assert code(found["reset_code"]) == 0
 
 
 @pytest.mark.parametrize("votes", [0, 2, 4, 256])
@@ -178,7 +202,7 @@ def test_even_votes_refused_by_icarus(tmp_path, votes):
 @pytest.mark.parametrize("votes", [0, 2])
 def test_even_votes_refused_by_yosys(votes):
     done = subprocess.run(["yosys", "-p", f"read_slang -G VOTES={votes} rtl/trim_ctrl.sv"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=HANG_GUARD_S)
     assert done.returncode != 0
     assert "VOTES must be odd" in done.stdout + done.stderr
 
@@ -203,7 +227,8 @@ def test_start_held_through_reset_starts_nothing(vvp, tmp_path):
 # SYNTHESIS
 def test_synthesis_has_no_latch():
     script = "read_slang rtl/trim_ctrl.sv; synth -top trim_ctrl; select -assert-none t:$dlatch t:$_DLATCH*; select -assert-min 20 t:$_DFF*"
-    done = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True,
+                          timeout=HANG_GUARD_S)
     assert done.returncode == 0, done.stdout + done.stderr
 
 

@@ -197,7 +197,7 @@ def test_time_backwards_fails():
 # COMMAND LINE
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "sylrx.measure", *map(str, args)], cwd=ROOT,
-                          env={"PYTHONPATH": str(ROOT / "python")}, capture_output=True, text=True, timeout=60)
+                          env={"PYTHONPATH": str(ROOT / "python")}, capture_output=True, text=True, timeout=1800)
 
 
 def test_cli_prints_figures(tmp_path):

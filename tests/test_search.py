@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from sylrx.search import (clocks_per_step, dark_dout, fused_code, ideal_code,
+from sylrx.search import (clocks_per_step, dark_dout, fused_code, ideal_code, production_votes,
                           sat, search, sign_magnitude, trial_threshold_ua,
                           trials)
 
@@ -164,3 +164,25 @@ def test_majority_keeps_residual_under_noise():
     print(f"residual above 0.5 uA in {NOISY_SEARCHES} searches: {single} with one read, {voted} with 255 votes")
     assert single > 0.05 * NOISY_SEARCHES
     assert voted < 0.01 * NOISY_SEARCHES
+
+
+def test_production_votes_read_from_rtl(tmp_path):
+    assert production_votes() % 2 == 1
+    rtl = tmp_path / "trim_ctrl.sv"
+    rtl.write_text("module m #(\n    parameter int unsigned VOTES = 255  // odd\n) ();\nendmodule\n")
+    assert production_votes(rtl) == 255
+
+
+@pytest.mark.parametrize("text", ["module m; endmodule\n",
+                                  "parameter int unsigned VOTES = 256\n",
+                                  "parameter int unsigned VOTES = 3\nparameter int unsigned VOTES = 5\n"])
+def test_production_votes_garbled(tmp_path, text):
+    rtl = tmp_path / "trim_ctrl.sv"
+    rtl.write_text(text)
+    with pytest.raises(ValueError):
+        production_votes(rtl)
+
+
+def test_production_votes_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        production_votes(tmp_path / "none.sv")

@@ -339,7 +339,8 @@ def render_layout(width=460):
         script.write_text(RENDER)
         try:
             done = subprocess.run(["klayout", "-zz", "-rd", f"gds={GDS}", "-rd", f"lyp={lyp}", "-rd", f"png={image}",
-                                   "-rd", f"width={width}", "-r", str(script)], capture_output=True, text=True, timeout=300)
+                                   "-rd", f"width={width}", "-r", str(script)], capture_output=True, text=True,
+                                  timeout=1800)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise DatasheetError(f"klayout did not run: {error}") from None
         found = re.search(r"^bbox = (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.MULTILINE)

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 CODE_MIN = -63
 CODE_MAX = 63
@@ -6,6 +8,7 @@ STEPS = 7
 CLOCKS_PER_STEP = 4
 LSB_UA = 0.5
 HALF_UA = 0.25
+RTL = Path(__file__).resolve().parents[2] / "rtl" / "trim_ctrl.sv"
 
 
 def sat(code):
@@ -19,6 +22,14 @@ def sign_magnitude(code):
     if not CODE_MIN <= code <= CODE_MAX:
         raise ValueError(f"code {code} is outside {CODE_MIN}..{CODE_MAX}")
     return (1, -code) if code < 0 else (0, code)
+
+
+def production_votes(rtl=RTL):
+    """trim_ctrl's default VOTES, read from the RTL so that the model and the benches follow it."""
+    found = re.findall(r"parameter\s+int\s+unsigned\s+VOTES\s*=\s*(\d+)", Path(rtl).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{rtl}: expected one default VOTES, found {found}")
+    return check_votes(int(found[0]))
 
 
 def check_votes(votes):

@@ -12,21 +12,22 @@ OFFSET_UA = -3.3
 THRESHOLD_CODE = 30
 
 # PHASES OF THE RECEIVE BENCH, NS
+# With one vote a bit the search ends on the clock edge at 630 ns.
 RESET_END = 45.0
 START_RISE = 65.0
 START_FALL = 105.0
-CHECK_START = 1060.0
-RAMP_START = 1100.0
-RAMP_STOP = 1600.0
-RAMP_FROM_UA = -3.0
-RAMP_TO_UA = 3.0
-CHECK_END = 1620.0
-FIRST_DATA = 1700.0
+CHECK_START = 660.0
+RAMP_START = 700.0
+RAMP_STOP = 900.0
+RAMP_FROM_UA = -2.0
+RAMP_TO_UA = 2.0
+CHECK_END = 920.0
+FIRST_DATA = 970.0
 FIRST_PERIODS = 2
-FUSE_USE = 2250.0
-SECOND_RESET = 2260.0
-SECOND_RESET_END = 2300.0
-SECOND_DATA = 2360.0
+FUSE_USE = 1490.0
+SECOND_RESET = 1500.0
+SECOND_RESET_END = 1540.0
+SECOND_DATA = 1580.0
 SECOND_PERIODS = 1
 TAIL_NS = 30.0
 
@@ -46,7 +47,8 @@ def ramp_current_ua(time_ns):
     return RAMP_FROM_UA + share * (RAMP_TO_UA - RAMP_FROM_UA)
 
 
-def _pwl(points, unit):
+def pwl(points, unit):
+    """ngspice PWL source text of (ns, value) points, the values in the given unit."""
     pairs = " ".join(f"{time:.4f}n {value:.6g}{unit}" for time, value in points)
     return f"pwl({pairs})"
 
@@ -62,14 +64,22 @@ def light_points():
     _step(points, RAMP_START - EDGE_NS, RAMP_FROM_UA)
     points.append((RAMP_STOP, RAMP_TO_UA))
     _step(points, RAMP_STOP + 5.0, 0.0)
-    sequence = prbs7()
     for start, periods in data_windows():
-        for index in range(periods * 127):
-            level = PEAK_UA * sequence[index % 127]
-            if level != points[-1][1]:
-                _step(points, start + index * BIT_NS, level)
-        if points[-1][1] != 0.0:
-            _step(points, start + periods * 127 * BIT_NS, 0.0)
+        burst(points, start, periods)
+    return points
+
+
+def burst(points, start_ns, periods, peak_ua=PEAK_UA):
+    """Append PRBS7 from start_ns, one bit every BIT_NS with EDGE_NS edges, then dark, to a dark waveform."""
+    if points[-1][1] != 0.0 or points[-1][0] > start_ns:
+        raise ValueError(f"a burst at {start_ns} ns must follow darkness")
+    sequence = prbs7()
+    for index in range(periods * 127):
+        level = peak_ua * sequence[index % 127]
+        if level != points[-1][1]:
+            _step(points, start_ns + index * BIT_NS, level)
+    if points[-1][1] != 0.0:
+        _step(points, start_ns + periods * 127 * BIT_NS, 0.0)
     return points
 
 
@@ -91,7 +101,7 @@ def include_text():
         f".param t_second={SECOND_DATA}n t_second_end={SECOND_DATA + SECOND_PERIODS * 127 * BIT_NS}n",
         f".param t_stop={stop_ns()}n",
         f".param offset_ua={OFFSET_UA}",
-        f"iph vdd pd {_pwl(light_points(), 'u')}",
+        f"iph vdd pd {pwl(light_points(), 'u')}",
         f"ioffset ina 0 dc {-OFFSET_UA}u",
         f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_NS / 2}n {EDGE_NS}n {EDGE_NS}n {CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)",
     ]

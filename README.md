@@ -66,7 +66,7 @@ The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zer
 - The same noise reaches the trim search, so trim_ctrl votes 2047 times a bit. With 255 votes the model's trim yield was 97.0 % at tt.
 - The offset spread before trim is 3.44 uA sigma in trim_dc's 30 samples and 3.09 uA from the model's block samples at ss_cold, above the plan's 3 uA budget. The residual row is met in every sample; `doc/notes/offset_spread.md` gives the shares.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with three votes a bit where production uses 2047, because its transient is noiseless. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`.
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 
