@@ -12,13 +12,18 @@ BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
 TEST_MODULE = "test_trim_ctrl"
 
+sys.path.insert(0, str(ROOT / "python"))
+
+from sylrx import search
+
 # BUILDS
-# VOTES is a parameter, and Icarus sets it at compile time, so each count is its own build
+# VOTES is a parameter, and Icarus sets it at compile time, so each count is its own build. The
+# production build takes the RTL's default.
 BUILDS = {
     "votes3": (3, ("noiseless_sweep", "threshold_saturation", "reset_mid_search", "start_held_through_reset",
                    "noisy_budget_three_votes")),
     "votes1": (1, ("noisy_single_read", "noisy_budget_single_read")),
-    "votes2047": (2047, ("production_noiseless", "noisy_production")),
+    "production": (search.production_votes(RTL), ("production_noiseless", "noisy_production")),
 }
 
 # NOISY FIGURES

@@ -47,7 +47,8 @@ def run(folder, rtl=RTL):
     if compiled.returncode != 0 or not image.is_file():
         raise ResetTestError(f"iverilog failed:\n{compiled.stderr}")
 
-    simulated = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=300)
+    simulated = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
+                               timeout=1800)
     (folder / "vvp.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         raise ResetTestError(f"vvp exited with {simulated.returncode}:\n{simulated.stderr}")

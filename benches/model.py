@@ -1,6 +1,8 @@
 import csv
 import json
+import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from sylrx import model
+from sylrx import model, search, trim
 from sylrx.ngspice import Ngspice, SimulationError
 from sylrx.trim import CODE_PINS, check_core, pin_levels, signoff_environment
 
@@ -20,8 +22,30 @@ TEST_CURRENT_UA = 10.0
 NULL_UA = 0.001
 NULL_STEPS = 6
 
+# FIT RULES
+# Each block takes the fewest poles that follow its response within a share of its gain below
+# FIT_STOP_HZ. A stage has one pole, and la_input's RC filter adds a second. The TIA starts from
+# its input pole and the local loop's pair. Its photodiode network and loop leave zeros that no
+# all-pole fit follows closely, and a fourth pole trades the band edge for 3 GHz, so it gets 10 %.
+TIA_POLES = (3, 4)
+TIA_TOLERANCE = 0.10
+STAGE_POLES = (1, 2, 3)
+STAGE_TOLERANCE = 0.03
+
+# DRIFT SAMPLES
+# Ten mismatch samples of the whole macro keep the bench within its CPU plan (trim_drift runs 15)
+DRIFT_SAMPLES = 10
+DRIFT_SEED_OFFSET = 500          # past the block samples' seeds
+TRIM_TEMPERATURE = 27
+DRIFT_TEMPERATURES = (-40, 125)
+DRIFT_BRACKET_UA = 4.0
+DRIFT_RESOLUTION_UA = 0.01
+
 # every run biases the macro the same way: 20 uA into ibias from a source with a 1 Mohm shunt
 SUPPLY = ["vdd vdd 0 {vdd}", "iref vdd ibias dc 20u", "rref vdd ibias 1meg"]
+
+# the stages after the TIA, in the macro's order
+CHAIN = ["la_input", "la_stage", "la_stage", "cml_buf", "cml2cmos"]
 
 
 class Bench:
@@ -75,13 +99,14 @@ class Bench:
         return frequency, self.complex("v(xdut.bufp) - v(xdut.bufn)"), inputs
 
     # TIA
-    # The core with its photodiode, bias and la_input load, at the chain's operating point.
+    # The core with its photodiode and bias at the chain's operating point, loaded by every stage
+    # after it.
     def tia(self):
         self.load("tia", [
             f".include {ROOT}/benches/photodiode.inc", *SUPPLY,
             "xbias ibias nb pb pc vg3 nbg vdd 0 bias",
             "xcore ina inr outa outr ba br ba br sign m5 m4 m3 m2 m1 m0 half nb pb pc vg3 vdd 0 rx_core",
-            "xload outa outr loadp loadn nbg vdd 0 la_input",
+            *load_chain("outa", "outr", 0, "t"),
             "iph vdd pd dc 15u ac 1", *code_sources(30)])
         self.spice.command("ac dec 50 1e5 3e10")
         frequency = self.complex("frequency").real
@@ -133,17 +158,13 @@ class Bench:
             self.spice.command(f"alter v{name} dc = {level * self.vdd}")
 
     # STAGES
-    # Each stage from a source at the chain's input level, loaded by the stage after it.
+    # Each stage from a source at the chain's input level, loaded by every stage after it.
     def stages(self, levels):
-        cells = [("la_input", "la_stage"), ("la_stage", "la_stage"), ("la_stage", "cml_buf"), ("cml_buf", "cml2cmos")]
         lines = [*SUPPLY, "xbias ibias nb pb pc vg3 nbg vdd 0 bias"]
-        for index, ((cell, load), level) in enumerate(zip(cells, levels), start=1):
+        for index, (cell, level) in enumerate(zip(CHAIN[:4], levels), start=1):
             lines += [f"v{index}p in{index}p 0 dc {level} ac 0.5", f"v{index}n in{index}n 0 dc {level} ac 0.5 180",
-                      f"x{index} in{index}p in{index}n out{index}p out{index}n nbg vdd 0 {cell}"]
-            if load == "cml2cmos":
-                lines += [f"xl{index} out{index}p out{index}n dout{index} nbg vdd 0 cml2cmos", f"cl{index} dout{index} 0 10f"]
-            else:
-                lines += [f"xl{index} out{index}p out{index}n load{index}p load{index}n nbg vdd 0 {load}"]
+                      f"x{index} in{index}p in{index}n out{index}p out{index}n nbg vdd 0 {cell}",
+                      *load_chain(f"out{index}p", f"out{index}n", index, f"s{index}")]
         self.load("stages", lines)
         self.spice.command("ac dec 50 1e5 3e10")
         frequency = self.complex("frequency").real
@@ -155,10 +176,7 @@ class Bench:
     # output offset is referred to the photocurrent through the gains ahead of it.
     def offsets(self, levels, gains, transimpedance):
         header = Path(self.header).read_text()
-        seed = re.search(r"^\.option seed=(\d+)", header, re.MULTILINE)
-        if ".param MC_MM_SWITCH=0" not in header or not seed:
-            raise SimulationError("the header has no mismatch switch or seed to set")
-        seed = int(seed.group(1))
+        seed = header_seed(header)
         cells = ["la_input", "la_stage", "la_stage", "cml_buf"]
         lines = [*SUPPLY, "xbias ibias nb pb pc vg3 nbg vdd 0 bias",
                  "xcore ina inr outa outr ba br ba br 0 0 0 0 0 0 0 0 nb pb pc vg3 vdd 0 rx_core",
@@ -168,10 +186,7 @@ class Bench:
         samples = []
         for sample in range(MISMATCH_SAMPLES):
             mismatch = self.folder / "header_mismatch.spice"
-            mismatch.write_text("\n".join(
-                ".param MC_MM_SWITCH=1" if line.startswith(".param MC_MM_SWITCH") else
-                f".option seed={seed * 1000 + sample}" if line.startswith(".option seed=") else line
-                for line in header.splitlines()) + "\n")
+            mismatch.write_text(mismatch_header(header, seed * 1000 + sample))
             self.load("offsets", lines, header=mismatch)
             self.spice.command("op")
             tia = (self.spice.value("v(outa)") - self.spice.value("v(outr)")) / transimpedance
@@ -183,6 +198,108 @@ class Bench:
                 ahead *= gain
             samples.append([tia * 1e6, *[value * 1e6 for value in stages]])
         return np.array(samples)
+
+
+def load_chain(positive, negative, first, prefix):
+    """The stages of the macro from CHAIN[first] on, driven from a node pair, as a block's load.
+
+    A stage's input admittance follows its own load through the Miller capacitance, and that one
+    the load after it, so the whole remaining chain is the load that the block sees in the macro.
+    """
+    lines = []
+    for index, cell in enumerate(CHAIN[first:-1]):
+        following = (f"{prefix}{index}p", f"{prefix}{index}n")
+        lines.append(f"x{prefix}{index} {positive} {negative} {following[0]} {following[1]} nbg vdd 0 {cell}")
+        positive, negative = following
+    return lines + [f"x{prefix}dout {positive} {negative} {prefix}dout nbg vdd 0 cml2cmos", f"c{prefix}dout {prefix}dout 0 10f"]
+
+
+def header_seed(header):
+    seed = re.search(r"^\.option seed=(\d+)", header, re.MULTILINE)
+    if ".param MC_MM_SWITCH=0" not in header or not seed:
+        raise SimulationError("the header has no mismatch switch or seed to set")
+    return int(seed.group(1))
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch on and a seed of its own."""
+    return "\n".join(".param MC_MM_SWITCH=1" if line.startswith(".param MC_MM_SWITCH") else
+                     f".option seed={seed}" if line.startswith(".option seed=") else line
+                     for line in header.splitlines()) + "\n"
+
+
+# DRIFT
+# Each sample of the whole macro is trimmed at 27 C by the search on operating points, then read
+# with its code held at both ends of the temperature range. libngspice holds one circuit per
+# process, so every sample runs in a process of its own.
+def drift_sample(environment, sample):
+    header = Path(environment["header"]).read_text()
+    seed = header_seed(header) * 1000 + DRIFT_SEED_OFFSET + sample
+    folder = Path(environment["dir"]) / f"drift{sample}"
+    folder.mkdir(exist_ok=True)
+    mismatch = folder / "header_mismatch.spice"
+    mismatch.write_text(mismatch_header(header, seed))
+    with open(folder / "drift.log", "w") as log:
+        receiver = trim.Receiver(folder, mismatch, environment["netlist"], environment["vdd"], log)
+        receiver.set_temperature(TRIM_TEMPERATURE)
+        code = receiver.trim()
+        offsets = {}
+        for celsius in DRIFT_TEMPERATURES:
+            receiver.set_temperature(celsius)
+            offsets[str(celsius)] = held_offset_ua(receiver, code)
+    (folder / "drift.json").write_text(json.dumps({"sample": sample, "seed": seed, "code": code, "offsets_ua": offsets}))
+
+
+def held_offset_ua(receiver, code):
+    """Offset with the code held and the half unit off, searched near zero first since the code was trimmed."""
+    receiver.set_code(code, half=False)
+    try:
+        threshold = trim.bisect(receiver.high_at, -DRIFT_BRACKET_UA, DRIFT_BRACKET_UA, DRIFT_RESOLUTION_UA)
+    except ValueError:
+        threshold = trim.bisect(receiver.high_at, -trim.SPAN_UA, trim.SPAN_UA, DRIFT_RESOLUTION_UA)
+    return -threshold
+
+
+def read_drift(path, sample):
+    """A drift sample's record: its code and its offset at each temperature."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"drift sample {sample} wrote no record {path}") from None
+    except json.JSONDecodeError as error:
+        raise SimulationError(f"drift record {path} is not JSON: {error}") from None
+    offsets = record.get("offsets_ua") if isinstance(record, dict) else None
+    code = record.get("code") if isinstance(record, dict) else None
+    if record.get("sample") != sample or not isinstance(offsets, dict) or isinstance(code, bool) or \
+            not isinstance(code, int) or not search.CODE_MIN <= code <= search.CODE_MAX:
+        raise SimulationError(f"drift record {path} is not sample {sample} with its code and offsets")
+    if sorted(offsets) != sorted(str(celsius) for celsius in DRIFT_TEMPERATURES):
+        raise SimulationError(f"drift record {path} holds {sorted(offsets)}, not {list(DRIFT_TEMPERATURES)} C")
+    for value in offsets.values():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SimulationError(f"drift record {path} has an offset that is not a number: {value!r}")
+    return record
+
+
+def worst_drift_ua(records):
+    """Largest offset magnitude over every sample and temperature."""
+    if not records:
+        raise SimulationError("no drift sample to judge")
+    return max(abs(value) for record in records for value in record["offsets_ua"].values())
+
+
+def drift(environment):
+    records = []
+    for sample in range(DRIFT_SAMPLES):
+        record = Path(environment["dir"]) / f"drift{sample}" / "drift.json"
+        record.unlink(missing_ok=True)
+        run = subprocess.run([sys.executable, __file__, "drift", str(sample)], cwd=ROOT, capture_output=True,
+                             text=True, timeout=1800)
+        if run.returncode != 0:
+            raise SimulationError(f"drift sample {sample} failed: {run.stderr.strip()[-600:]}")
+        records.append(read_drift(record, sample))
+    return records
 
 
 def code_sources(code):
@@ -198,10 +315,11 @@ def main():
         tia_frequency, tia, noise_frequency, density, dac = bench.tia()
         stage_frequency, stages = bench.stages(levels)
 
-        tia_block = model.fit_poles(tia_frequency, tia, real_poles=1, pairs=1, stop_hz=FIT_STOP_HZ)
-        stage_blocks = [model.fit_poles(stage_frequency, response, real_poles=1, pairs=0, stop_hz=FIT_STOP_HZ)
+        tia_block = model.fit_fewest_poles(tia_frequency, tia, FIT_STOP_HZ, TIA_POLES, TIA_TOLERANCE)
+        stage_blocks = [model.fit_fewest_poles(stage_frequency, response, FIT_STOP_HZ, STAGE_POLES, STAGE_TOLERANCE)
                         for response in stages]
         offsets = bench.offsets(levels, [block.gain for block in stage_blocks], dac["transimpedance_ohm"])
+    drift_records = drift(environment)
 
     totals = offsets.sum(axis=1)
     record = {
@@ -209,6 +327,7 @@ def main():
         "noise": model.fit_noise(noise_frequency, density),
         "dac": model.Dac(tuple(dac["positive_ua"]), tuple(dac["negative_ua"]), dac["half_ua"]),
         "offset_sigma_ua": float(np.std(totals, ddof=1)),
+        "drift_ua": worst_drift_ua(drift_records),
     }
     receiver = model.Receiver(**record)
     chain_bw = model.bandwidth_hz(frequency, chain)
@@ -224,6 +343,25 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["tia_ua", "la_input_ua", "la_stage_2_ua", "la_stage_3_ua", "cml_buf_ua", "total_ua"])
         writer.writerows(np.column_stack([offsets, totals]).round(4).tolist())
+    with open(folder / "drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "seed", "code", *[f"offset_{celsius}c_ua" for celsius in DRIFT_TEMPERATURES]])
+        for entry in drift_records:
+            writer.writerow([entry["sample"], entry["seed"], entry["code"],
+                             *[f"{entry['offsets_ua'][str(celsius)]:.4f}" for celsius in DRIFT_TEMPERATURES]])
+    with open(folder / "blocks.csv", "w", newline="") as handle:
+        if not np.array_equal(tia_frequency, stage_frequency):
+            raise SimulationError("the TIA and stage runs have different frequency points")
+        names = ["tia", "la_input", "la_stage_2", "la_stage_3", "cml_buf"]
+        columns = []
+        for block, response in zip((tia_block, *stage_blocks), (tia, *stages)):
+            fitted = block.response(tia_frequency)
+            columns += [20 * np.log10(np.abs(response)), np.degrees(np.angle(response)),
+                        20 * np.log10(np.abs(fitted)), np.degrees(np.angle(fitted))]
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", *[f"{name}_{part}" for name in names for part in ("db", "deg", "model_db", "model_deg")]])
+        for index, point in enumerate(tia_frequency):
+            writer.writerow([f"{point:.6g}", *[f"{column[index]:.4f}" for column in columns]])
     with open(folder / "response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", "chain_dbohm", "model_dbohm"])
@@ -237,6 +375,7 @@ def main():
             writer.writerow([f"{point:.6g}", f"{np.sqrt(value) * 1e12:.4f}", f"{np.sqrt(fitted) * 1e12:.4f}"])
 
     spread = np.std(offsets, axis=0, ddof=1)
+    votes = search.production_votes()
     bit_positive, bit_negative = receiver.dac.bit_errors_ua()
     figures = {
         "bw_mhz": model_bw / 1e6,
@@ -256,10 +395,16 @@ def main():
         "dac_full_scale_positive_ua": full_positive,
         "dac_full_scale_negative_ua": full_negative,
         "dac_worst_bit_error_ua": max(abs(error) for error in bit_positive + bit_negative),
-        "worst_residual_ua": receiver.worst_residual_ua(),
+        "residual_ua": receiver.worst_residual_ua(),
+        "drift_ua": receiver.drift_ua,
+        "drift_samples": len(drift_records),
+        "threshold_error_ua": receiver.threshold_error_ua(),
         "sensitivity_uapp": receiver.sensitivity_uapp(),
-        "trim_yield_pct": receiver.trim_yield_pct(),
+        "trim_votes": votes,
+        "trim_yield_pct": receiver.trim_yield_pct(votes),
         "trim_yield_noiseless_pct": receiver.trim_yield_pct(votes=1, noise_ua=0.0),
+        "tia_poles": len(receiver.tia.all_poles()),
+        "la_input_poles": len(receiver.stages[0].all_poles()),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
@@ -267,7 +412,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
-    except (SimulationError, model.ModelError) as error:
+        if sys.argv[1:2] == ["drift"]:
+            drift_sample(signoff_environment(), int(sys.argv[2]))
+        else:
+            main()
+    except (SimulationError, model.ModelError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from sylrx import search
+
 ROOT = Path(__file__).resolve().parents[1]
 
 spec = importlib.util.spec_from_file_location("logic_runner", ROOT / "benches" / "logic.py")
@@ -120,3 +122,13 @@ def test_miss_tolerance_known_answer(monkeypatch):
     bench = importlib.import_module("test_trim_ctrl")
     assert bench.miss_tolerance(0.325, 400) == pytest.approx(3 * (0.325 * 0.675 / 400) ** 0.5 + 0.5 / 400)
     assert bench.miss_tolerance(0.0, 30) == pytest.approx(0.5 / 30)
+
+
+# PRODUCTION COUNT
+def test_production_build_follows_the_rtl_default(monkeypatch):
+    votes, tests = logic.BUILDS["production"]
+    assert votes == search.production_votes()
+    assert set(tests) == {"production_noiseless", "noisy_production"}
+    monkeypatch.syspath_prepend(str(ROOT / "benches" / "logic"))
+    bench = importlib.import_module("test_trim_ctrl")
+    assert bench.NOISY_RUNS["noisy_production"][0] == votes

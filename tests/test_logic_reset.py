@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from sylrx import search
+
 ROOT = Path(__file__).resolve().parents[1]
 
 spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches" / "logic_reset.py")
@@ -26,8 +28,20 @@ def test_trim_done_without_reset_is_counted(tmp_path):
 
 
 def test_clean_copy_counts_nothing(tmp_path):
+    # two edges to the start pulse, seven steps of VOTES + 3 clocks, one to done and eight after it
     figures = logic_reset.run(tmp_path)
-    assert figures == {"unknown_outputs": 0, "edges_checked": 7 * (2047 + 3) + 11, "search_done": 1}
+    votes = search.production_votes()
+    assert figures == {"unknown_outputs": 0, "edges_checked": 7 * (votes + 3) + 11, "search_done": 1}
+
+
+def test_reset_test_follows_the_rtl_default(tmp_path):
+    source = (ROOT / "rtl" / "trim_ctrl.sv").read_text()
+    default = f"parameter int unsigned VOTES = {search.production_votes()}"
+    assert source.count(default) == 1
+    copy = tmp_path / "trim_ctrl.sv"
+    copy.write_text(source.replace(default, "parameter int unsigned VOTES = 5"))
+    figures = logic_reset.run(tmp_path / "run", copy)
+    assert figures == {"unknown_outputs": 0, "edges_checked": 7 * (5 + 3) + 11, "search_done": 1}
 
 
 # PARSER

@@ -1,4 +1,7 @@
+import importlib.util
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,13 +9,24 @@ from scipy import special
 
 from sylrx import model, search
 
+ROOT = Path(__file__).resolve().parents[1]
 IDEAL_DAC = model.Dac((0.5, 1, 2, 4, 8, 16), (0.5, 1, 2, 4, 8, 16), 0.25)
 FLAT = model.Block(1.0, (1e13,))
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
-def receiver(tia=None, noise=None, dac=IDEAL_DAC, sigma=3.0):
+def receiver(tia=None, noise=None, dac=IDEAL_DAC, sigma=3.0, drift=0.0):
     return model.Receiver(tia or model.Block(1000.0, (1e9,)), (FLAT,) * 4,
-                          noise or model.Noise(1e-24, 0.0, 0.0), dac, sigma)
+                          noise or model.Noise(1e-24, 0.0, 0.0), dac, sigma, drift)
+
+
+def white_for(sigma_ua, pole=1e9):
+    """White density that gives sigma_ua at the decision through one pole."""
+    return (sigma_ua * 1e-6) ** 2 / (pole * math.atan(model.NOISE_WHOLE_HZ / pole))
 
 
 # RESPONSE AND FITS
@@ -27,20 +41,80 @@ def test_single_pole_bandwidth_is_the_pole():
 def test_fit_recovers_a_single_pole_and_a_pair():
     frequency = np.logspace(5, 10, 251)
     known = model.Block(-2.7, (6e8, complex(9e8, 1.7e9)))
-    fitted = model.fit_poles(frequency, known.response(frequency), real_poles=1, pairs=1, stop_hz=3e9)
+    fitted = model.fit_fewest_poles(frequency, known.response(frequency), 3e9, (3,), 0.03)
     assert fitted.gain == pytest.approx(-2.7, rel=1e-4)
     assert fitted.poles_hz[0] == pytest.approx(6e8, rel=1e-3)
     assert complex(fitted.poles_hz[1]) == pytest.approx(complex(9e8, 1.7e9), rel=1e-3)
 
 
+def test_fewest_poles_keep_a_single_pole():
+    frequency = np.logspace(5, 10.5, 276)
+    known = model.Block(2.4, (3.1e9,))
+    fitted = model.fit_fewest_poles(frequency, known.response(frequency), 3e9, (1, 2, 3), 0.03)
+    assert fitted.poles_hz == pytest.approx((3.1e9,), rel=1e-3)
+
+
+@pytest.mark.parametrize("poles", [(9e8, 3.2e9), (3.2e9, 9e8)])
+def test_fewest_poles_find_two_real_poles(poles):
+    # la_input with its RC pole: one pole misses by 16% of the gain
+    frequency = np.logspace(5, 10.5, 276)
+    known = model.Block(2.2, poles)
+    response = known.response(frequency)
+    with pytest.raises(model.ModelError):
+        model.fit_fewest_poles(frequency, response, 3e9, (1,), 0.03)
+    fitted = model.fit_fewest_poles(frequency, response, 3e9, (1, 2, 3), 0.03)
+    assert fitted.gain == pytest.approx(2.2, rel=1e-4)
+    assert fitted.poles_hz == pytest.approx((9e8, 3.2e9), rel=1e-3)
+    assert model.bandwidth_hz(frequency, fitted.response(frequency)) == pytest.approx(
+        model.bandwidth_hz(frequency, response), rel=1e-3)
+
+
+def test_chain_with_a_two_pole_stage_keeps_its_bandwidth():
+    frequency = np.logspace(5, 10.5, 276)
+    stage = model.Block(2.2, (9e8, 3.2e9))
+    fitted = model.fit_fewest_poles(frequency, stage.response(frequency), 3e9, (1, 2, 3), 0.03)
+    tia = model.Block(1200.0, (1.1e9, complex(2e9, 2.5e9)))
+    noise = model.Noise(1e-24, 0, 0)
+    exact = model.Receiver(tia, (stage, model.Block(2.0, (3e9,)), model.Block(2.0, (3e9,)), FLAT),
+                           noise, IDEAL_DAC, 3.0, 0.0)
+    modelled = model.Receiver(tia, (fitted, model.Block(2.0, (3e9,)), model.Block(2.0, (3e9,)), FLAT),
+                              noise, IDEAL_DAC, 3.0, 0.0)
+    assert len(fitted.all_poles()) == 2
+    assert modelled.bandwidth_hz() == pytest.approx(exact.bandwidth_hz(), rel=2e-3)
+
+
+def test_fewest_poles_take_a_pair_when_it_rings():
+    frequency = np.logspace(5, 10.5, 276)
+    known = model.Block(-1.5, (complex(8e8, 1.4e9),))
+    fitted = model.fit_fewest_poles(frequency, known.response(frequency), 3e9, (1, 2, 3), 0.03)
+    assert len(fitted.all_poles()) == 2
+    assert complex(fitted.poles_hz[0]) == pytest.approx(complex(8e8, 1.4e9), rel=1e-3)
+
+
+def test_fewest_poles_fail_where_no_order_follows():
+    # a zero below the stop frequency is outside an all-pole fit
+    frequency = np.logspace(5, 10.5, 276)
+    s = 2j * np.pi * frequency
+    response = 2.0 * (1 + s / (2 * np.pi * 3e8)) / (1 + s / (2 * np.pi * 5e9)) ** 2
+    with pytest.raises(model.ModelError):
+        model.fit_fewest_poles(frequency, response, 3e9, (1, 2, 3), 0.03)
+
+
+@pytest.mark.parametrize("orders", [(), (0,), (1.5,)])
+def test_fewest_poles_need_whole_orders(orders):
+    frequency = np.logspace(5, 10.5, 276)
+    with pytest.raises(model.ModelError):
+        model.fit_fewest_poles(frequency, model.Block(1.0, (1e9,)).response(frequency), 3e9, orders, 0.03)
+
+
 def test_fit_rejects_garbled_responses():
     frequency = np.logspace(5, 10, 50)
     with pytest.raises(model.ModelError):
-        model.fit_poles(frequency[:-1], np.ones(50), 1, 0, 3e9)
+        model.fit_fewest_poles(frequency[:-1], np.ones(50), 3e9, (1,), 0.03)
     response = model.Block(1.0, (1e9,)).response(frequency)
     response[10] = np.nan
     with pytest.raises(model.ModelError):
-        model.fit_poles(frequency, response, 1, 0, 3e9)
+        model.fit_fewest_poles(frequency, response, 3e9, (1,), 0.03)
 
 
 def test_bandwidth_of_a_flat_response_fails():
@@ -52,7 +126,7 @@ def test_bandwidth_of_a_flat_response_fails():
 def test_chain_multiplies_its_blocks():
     pole = 1e9
     chain = model.Receiver(model.Block(1000.0, (pole,)), (model.Block(2.0, (pole,)),) + (FLAT,) * 3,
-                           model.Noise(1e-24, 0, 0), IDEAL_DAC, 3.0)
+                           model.Noise(1e-24, 0, 0), IDEAL_DAC, 3.0, 0.0)
     # two equal poles fall 3 dB at pole * sqrt(sqrt(2) - 1)
     assert chain.bandwidth_hz() == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=2e-3)
     assert chain.transimpedance_ohm() == pytest.approx(2000.0)
@@ -90,14 +164,23 @@ def test_q_of_ber():
 
 
 def test_sensitivity_of_a_wide_clean_chain():
-    # one pole at 1 GHz leaves no intersymbol interference at 500 Mb/s; an ideal DAC leaves half an
-    # LSB of threshold error and at most a quarter LSB of residual
+    # one pole at 1 GHz leaves no intersymbol interference at 500 Mb/s; an ideal DAC leaves at most
+    # a quarter LSB of residual, and the drift adds to it
     white, pole = 1e-24, 1e9
-    chain = receiver(model.Block(1000.0, (pole,)), model.Noise(white, 0.0, 0.0))
+    chain = receiver(model.Block(1000.0, (pole,)), model.Noise(white, 0.0, 0.0), drift=1.04)
     sigma = math.sqrt(white * pole * math.atan(model.NOISE_WHOLE_HZ / pole)) * 1e6
     assert chain.eye_height() == pytest.approx(1.0, abs=1e-3)
     assert chain.worst_residual_ua() == pytest.approx(0.25, abs=0.011)
-    assert chain.sensitivity_uapp() == pytest.approx(2 * (7.4 * sigma + 0.25 + 0.25), rel=0.01)
+    assert chain.threshold_error_ua() == pytest.approx(0.25 + 1.04, abs=0.011)
+    assert chain.sensitivity_uapp() == pytest.approx(2 * (7.4 * sigma + 0.25 + 1.04), rel=0.01)
+
+
+def test_plan_sensitivity_budget():
+    # 0.60 uA at the decision, e = 1.3 uA and h = 0.95 give 12 uA pp
+    assert 2 * (model.Q_BER * 0.60 + 1.3) / 0.95 == pytest.approx(12.08, abs=0.01)
+    chain = receiver(model.Block(1000.0, (1e9,)), model.Noise(white_for(0.60), 0.0, 0.0), drift=1.05)
+    assert chain.decision_noise_ua() == pytest.approx(0.60, rel=1e-3)
+    assert chain.sensitivity_uapp() == pytest.approx(2 * (7.4 * 0.60 + 1.3), abs=0.03)
 
 
 def test_slow_chain_closes_the_eye():
@@ -163,19 +246,193 @@ def test_code_probabilities_against_seeded_searches():
         assert runs.count(code) / 3000 == pytest.approx(codes[code][0], abs=0.03)
 
 
+def test_trim_yield_follows_the_rtl_vote_count(monkeypatch):
+    chain = receiver(sigma=3.0)
+    monkeypatch.setattr(search, "production_votes", lambda: 3)
+    assert chain.trim_yield_pct(noise_ua=1.0) == pytest.approx(chain.trim_yield_pct(votes=3, noise_ua=1.0))
+    assert chain.trim_yield_pct(noise_ua=1.0) != pytest.approx(chain.trim_yield_pct(votes=255, noise_ua=1.0))
+
+
 def test_noise_lowers_the_trim_yield():
     chain = receiver(sigma=3.0)
     assert chain.trim_yield_pct(votes=255, noise_ua=2.5) < chain.trim_yield_pct(votes=1, noise_ua=0.0) - 1
 
 
+# PRODUCTION VOTE COUNT
+
+def noisy(sigma_ua):
+    return receiver(model.Block(1000.0, (1e9,)), model.Noise(white_for(sigma_ua), 0.0, 0.0), sigma=3.0)
+
+
+@pytest.mark.parametrize("order", [("quiet", "loud"), ("loud", "quiet")])
+def test_vote_count_is_the_smallest_for_the_worst_corner(order):
+    corners = {"quiet": noisy(0.6), "loud": noisy(2.4)}
+    corners = {name: corners[name] for name in order}
+    votes, yields = model.vote_count(corners)
+    assert votes == (1 << votes.bit_length()) - 1
+    assert min(yields.values()) >= model.YIELD_TARGET_PCT
+    assert yields["loud"] < yields["quiet"]
+    fewer = votes >> 1
+    assert corners["loud"].trim_yield_pct(fewer) < model.YIELD_TARGET_PCT
+    # the loud corner alone decides it, and a quarter of its noise needs far fewer votes
+    assert model.vote_count({"loud": corners["loud"]})[0] == votes
+    assert model.vote_count({"quiet": corners["quiet"]})[0] <= votes >> 3
+
+
+def test_vote_count_known_answer():
+    # at 2.4 uA the search needs 2047 votes for 99.99 %, as the exact search statistics give at tt
+    votes, yields = model.vote_count({"tt": noisy(2.4)})
+    assert votes == 2047
+    assert noisy(2.4).trim_yield_pct(1023) < model.YIELD_TARGET_PCT <= yields["tt"]
+
+
+def test_vote_count_fails_when_the_range_is_short():
+    # an offset spread of 8 uA leaves the +16.75 uA range in about 2% of parts, whatever the count
+    with pytest.raises(model.ModelError):
+        model.vote_count({"tt": receiver(sigma=8.0)}, bits_max=4)
+    with pytest.raises(model.ModelError):
+        model.vote_count({})
+
+
+def write_corner(folder, corner, chain):
+    (folder / corner).mkdir(parents=True, exist_ok=True)
+    (folder / corner / "parameters.json").write_text(json.dumps({"corner": corner, "parameters": chain.parameters()}))
+
+
+def test_locked_corners():
+    assert model.locked_corners() == CORNERS
+
+
+def test_votes_command(tmp_path, capsys):
+    for corner in CORNERS:
+        write_corner(tmp_path, corner, noisy(2.4 if corner == "ff_hot" else 0.6))
+    assert model.main(["votes", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert lines["votes"] == "2047"
+    assert float(lines["trim_yield_pct_ff_hot"]) >= model.YIELD_TARGET_PCT
+    assert lines["rtl_votes"] == str(search.production_votes())
+    assert all(f"trim_yield_pct_{corner}" in lines for corner in CORNERS)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other_corner", "no_parameters"])
+def test_votes_command_fails_on_missing_or_garbled_results(tmp_path, damage):
+    for corner in CORNERS:
+        write_corner(tmp_path, corner, noisy(0.6))
+    path = tmp_path / "ss_hot" / "parameters.json"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text('{"corner": "ss_hot", "parameters": ')
+    elif damage == "other_corner":
+        path.write_text(path.read_text().replace('"ss_hot"', '"tt"'))
+    else:
+        path.write_text('{"corner": "ss_hot"}')
+    with pytest.raises(model.ModelError):
+        model.read_corners(tmp_path)
+
+
+def test_votes_command_usage(capsys):
+    assert model.main(["votes"]) == 2
+    assert model.main(["votes", "a", "b"]) == 2
+
+
+# DRIFT SAMPLES OF THE BENCH
+
+def drift_record(path, sample=0, **change):
+    record = {"sample": sample, "seed": 1500 + sample, "code": 7, "offsets_ua": {"-40": -0.8, "125": 0.6}}
+    record.update(change)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_drift_record_known_answer(tmp_path):
+    record = bench.read_drift(drift_record(tmp_path / "drift.json", 2, offsets_ua={"-40": 0.31, "125": -1.2}), 2)
+    assert record["code"] == 7
+    assert bench.worst_drift_ua([record]) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("offsets", [((-1.3, 0.2), (0.4, 0.9)), ((0.4, 0.9), (-1.3, 0.2))])
+def test_worst_drift_of_either_sign_and_order(offsets):
+    records = [{"offsets_ua": {"-40": cold, "125": hot}} for cold, hot in offsets]
+    assert bench.worst_drift_ua(records) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("change", [
+    {"sample": 1},
+    {"code": "7"},
+    {"code": 64},
+    {"code": True},
+    {"offsets_ua": {"-40": 0.1}},
+    {"offsets_ua": {"-40": 0.1, "27": 0.2}},
+    {"offsets_ua": {"-40": 0.1, "125": None}},
+    {"offsets_ua": {"-40": 0.1, "125": float("nan")}},
+    {"offsets_ua": [0.1, 0.2]},
+])
+def test_garbled_drift_record_fails(tmp_path, change):
+    with pytest.raises(bench.SimulationError):
+        bench.read_drift(drift_record(tmp_path / "drift.json", **change), 0)
+
+
+def test_missing_drift_record_fails(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        bench.read_drift(tmp_path / "drift.json", 0)
+    (tmp_path / "drift.json").write_text("{")
+    with pytest.raises(bench.SimulationError):
+        bench.read_drift(tmp_path / "drift.json", 0)
+    with pytest.raises(bench.SimulationError):
+        bench.worst_drift_ua([])
+
+
+@pytest.mark.parametrize("returncode, writes", [(1, True), (0, False)])
+def test_failed_drift_sample_fails_the_bench(tmp_path, monkeypatch, returncode, writes):
+    def run(command, **_):
+        sample = int(command[-1])
+        if writes:
+            (tmp_path / f"drift{sample}").mkdir(exist_ok=True)
+            drift_record(tmp_path / f"drift{sample}" / "drift.json", sample)
+        return bench.subprocess.CompletedProcess(command, returncode, "", "no convergence")
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    with pytest.raises(bench.SimulationError):
+        bench.drift({"dir": str(tmp_path)})
+
+
+def test_drift_samples_are_read_in_turn(tmp_path, monkeypatch):
+    def run(command, **_):
+        sample = int(command[-1])
+        (tmp_path / f"drift{sample}").mkdir(exist_ok=True)
+        drift_record(tmp_path / f"drift{sample}" / "drift.json", sample, offsets_ua={"-40": 0.1 * sample, "125": -0.05})
+        return bench.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    records = bench.drift({"dir": str(tmp_path)})
+    assert [record["sample"] for record in records] == list(range(bench.DRIFT_SAMPLES))
+    assert bench.worst_drift_ua(records) == pytest.approx(0.1 * (bench.DRIFT_SAMPLES - 1))
+
+
+def test_mismatch_header_sets_switch_and_seed():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.option seed=3 \n.temp 27\n"
+    assert bench.header_seed(header) == 3
+    written = bench.mismatch_header(header, 3517)
+    assert ".param MC_MM_SWITCH=1" in written and ".option seed=3517" in written
+    assert "MC_MM_SWITCH=0" not in written and ".temp 27" in written
+    with pytest.raises(bench.SimulationError):
+        bench.header_seed("* tt\n.option seed=3\n")
+    with pytest.raises(bench.SimulationError):
+        bench.header_seed("* tt\n.param MC_MM_SWITCH=0\n")
+
+
 # PARAMETERS
 
 def test_parameters_round_trip():
-    original = model.Receiver(model.Block(1200.0, (6e8, complex(9e8, 1.7e9))), (model.Block(2.9, (3e9,)),) * 4,
-                              model.Noise(1e-24, 1e-20, 1e-42), IDEAL_DAC, 3.1)
+    original = model.Receiver(model.Block(1200.0, (6e8, complex(9e8, 1.7e9))),
+                              (model.Block(2.2, (9e8, 3e9)),) + (model.Block(2.9, (3e9,)),) * 3,
+                              model.Noise(1e-24, 1e-20, 1e-42), IDEAL_DAC, 3.1, 1.04)
     restored = model.Receiver.from_parameters(original.parameters())
     assert restored.bandwidth_hz() == pytest.approx(original.bandwidth_hz())
+    assert restored.stages[0].poles_hz == (9e8, 3e9)
     assert restored.offset_sigma_ua == 3.1
+    assert restored.drift_ua == 1.04
 
 
 @pytest.mark.parametrize("garble", [
@@ -185,6 +442,8 @@ def test_parameters_round_trip():
     lambda record: record["tia"].update(gain="n/a"),
     lambda record: record.update(offset_sigma_ua=float("nan")),
     lambda record: record["tia"].update(poles_hz=[]),
+    lambda record: record.pop("drift_ua"),
+    lambda record: record.update(drift_ua=-0.5),
 ])
 def test_missing_or_garbled_block_results_fail(garble):
     record = receiver().parameters()

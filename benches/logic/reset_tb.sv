@@ -6,8 +6,6 @@ module reset_tb;
 
   localparam int CLOCK_NS     = 20;
   localparam int TARGET_CODE  = -11;  // dout high while the DAC code is below this
-  localparam int VOTES        = 2047;  // the production count
-  localparam int SEARCH_LIMIT = 7 * (VOTES + 3) + 16;
   localparam int TAIL_CLOCKS  = 8;
   localparam int OUTPUT_BITS  = 16;
 
@@ -22,7 +20,8 @@ module reset_tb;
   logic        [5:0] dac_mag;
   logic              dac_half;
 
-  trim_ctrl #(.VOTES(VOTES)) dut (
+  // the production count: VOTES keeps the RTL's default
+  trim_ctrl dut (
       .clk       (clk),
       .rst_n     (rst_n),
       .trim_start(trim_start),
@@ -53,6 +52,7 @@ module reset_tb;
   bit counting;
   int unknown_bits;
   int edges;
+  int search_limit;
 
   always @(posedge clk)
     if (counting) begin
@@ -66,6 +66,7 @@ module reset_tb;
     counting     = 1'b0;
     unknown_bits = 0;
     edges        = 0;
+    search_limit = 7 * (dut.VOTES + 3) + 16;  // a hierarchical parameter is not a constant in Icarus
     rst_n        = 1'b1;
     trim_start   = 1'b0;
     thr_code     = 7'sd30;
@@ -81,7 +82,7 @@ module reset_tb;
     @(negedge clk);
     trim_start = 1'b0;
 
-    for (int i = 0; i < SEARCH_LIMIT && trim_done !== 1'b1; i++) @(negedge clk);
+    for (int i = 0; i < search_limit && trim_done !== 1'b1; i++) @(negedge clk);
     repeat (TAIL_CLOCKS) @(negedge clk);
 
     $display("unknown_outputs = %0d", unknown_bits);

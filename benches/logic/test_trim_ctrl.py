@@ -22,7 +22,7 @@ BUDGET_NOISE_UA = 0.65     # the input noise budget, larger than one LSB
 # NOISY RUNS
 # name: (VOTES, searches, noise in uA or None for the model's own)
 NOISY_RUNS = {
-    "noisy_production": (2047, 6, None),
+    "noisy_production": (search.production_votes(), 6, None),
     "noisy_single_read": (1, 400, None),
     "noisy_budget_single_read": (1, 400, BUDGET_NOISE_UA),
     "noisy_budget_three_votes": (3, 400, BUDGET_NOISE_UA),

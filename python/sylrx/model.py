@@ -1,5 +1,7 @@
 import json
 import math
+import sys
+import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -14,12 +16,18 @@ NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 350e6        # the noise row's band
 NOISE_WHOLE_HZ = 20e9        # far above the last pole, for the noise at the decision
 TRIM_LIMIT_UA = 0.5
-PRODUCTION_VOTES = 2047       # trim_ctrl's default
 THRESHOLD_CODE = 30
+YIELD_TARGET_PCT = 99.99
+VOTE_BITS_MAX = 16
 TYPICAL = Path(__file__).with_name("typical.json")
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sylrx.limits.toml"
 
 
 class ModelError(ValueError):
+    pass
+
+
+class UnstableFit(ModelError):
     pass
 
 
@@ -68,18 +76,38 @@ class Block:
         return roots
 
 
-def fit_poles(frequency_hz, response, real_poles, pairs, stop_hz):
-    """Gain and poles of an all-pole response fitted to a simulated one below stop_hz.
+def fit_fewest_poles(frequency_hz, response, stop_hz, orders, tolerance):
+    """The all-pole fit with the fewest poles that follows the response within tolerance of its gain below stop_hz.
 
-    Sanathanan-Koerner iteration on H = g / D(s), with D(0) = 1 and s in GHz. The gain is the
-    response at the lowest frequency. Fails when the fit leaves a pole in the right half plane
-    or misses the data by more than 10% of the gain.
+    Each order is a Sanathanan-Koerner iteration on H = g / D(s), with D(0) = 1 and s in GHz, and
+    its roots decide which poles come out real. The gain is the response at the lowest frequency.
+    An order whose fit leaves a pole in the right half plane is passed over. When no order comes
+    within tolerance, the closest fit is kept if it misses by no more than 10% of the gain.
     """
+    fits = []
+    for order in orders:
+        try:
+            block, miss = _fit(frequency_hz, response, order, stop_hz)
+        except UnstableFit:
+            continue
+        if miss <= tolerance:
+            return block
+        fits.append((miss, block))
+    if not fits:
+        raise ModelError(f"no fit of {', '.join(map(str, orders))} poles is stable")
+    miss, block = min(fits, key=lambda fit: fit[0])
+    if miss > 0.1:
+        raise ModelError(f"the closest fitted response misses the simulated one by {miss:.1%} of its gain")
+    return block
+
+
+def _fit(frequency_hz, response, order, stop_hz):
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency_hz.shape != response.shape or len(frequency_hz) < 8 or not np.all(np.isfinite(response)):
         raise ModelError("a response to fit needs equal, finite sequences of at least 8 points")
-    order = real_poles + 2 * pairs
+    if not isinstance(order, int) or order < 1:
+        raise ModelError(f"a fit needs at least one pole, not {order!r}")
     keep = frequency_hz <= stop_hz
     s = 2j * np.pi * frequency_hz[keep] / 1e9
     measured = response[keep]
@@ -93,15 +121,15 @@ def fit_poles(frequency_hz, response, real_poles, pairs, stop_hz):
         denominator = np.concatenate([[1.0], solution])
         weight = 1 / np.abs(np.polyval(denominator[::-1], s))
     roots = np.roots(denominator[::-1]) * 1e9 / (2 * np.pi)
-    if np.any(roots.real >= 0):
-        raise ModelError(f"fitted poles {roots} are not all stable")
-    poles = sorted({complex(-root.real, abs(root.imag)) if abs(root.imag) > 1e-6 * abs(root) else complex(-root.real, 0)
-                    for root in roots}, key=abs)
-    block = Block(gain, tuple(pole if pole.imag else pole.real for pole in poles))
+    if len(roots) != order or np.any(roots.real >= 0):
+        raise UnstableFit(f"fitted poles {roots} are not all stable")
+
+    # one member of each complex pair, the one above the real axis
+    poles = [float(-root.real) if abs(root.imag) <= 1e-6 * abs(root) else complex(-root.real, root.imag)
+             for root in roots if abs(root.imag) <= 1e-6 * abs(root) or root.imag > 0]
+    block = Block(gain, tuple(sorted(poles, key=abs)))
     miss = np.max(np.abs(block.response(frequency_hz[keep]) - measured)) / abs(gain)
-    if miss > 0.1:
-        raise ModelError(f"the fitted response misses the simulated one by {miss:.1%} of its gain")
-    return block
+    return block, float(miss)
 
 
 def bandwidth_hz(frequency_hz, response):
@@ -190,7 +218,9 @@ class Dac:
 # mismatch samples of each block at its corner: the TIA (rx_core with bias and its la_input load)
 # reads its dark output offset over its DC transimpedance, and each later stage, both inputs at the
 # chain's level, reads its output offset over its own gain and every gain ahead of it. The
-# contributions add per sample, and offset_sigma_ua is the spread of the sums.
+# contributions add per sample, and offset_sigma_ua is the spread of the sums. drift_ua is the
+# largest offset of a few mismatch samples of the whole macro, trimmed at 27 C and held at -40 and
+# 125 C at the corner's process and supply.
 
 @dataclass(frozen=True)
 class Receiver:
@@ -199,6 +229,7 @@ class Receiver:
     noise: Noise
     dac: Dac
     offset_sigma_ua: float
+    drift_ua: float
 
     def response(self, frequency_hz):
         result = self.tia.response(frequency_hz)
@@ -260,16 +291,16 @@ class Receiver:
         return max(abs(self.residual_ua(offset)[0]) for offset in np.arange(low + 0.25, high - 0.25, 0.01))
 
     def threshold_error_ua(self):
-        """A threshold code is half an LSB from the ideal level at worst, plus the DAC's own error."""
-        return search.LSB_UA / 2 + self.dac.linearity_error_ua()
+        """Threshold error that the receiver carries in use: the worst residual after trim plus the drift."""
+        return self.worst_residual_ua() + self.drift_ua
 
     def sensitivity_uapp(self):
         """Smallest peak-to-peak photocurrent with Q = 7.4 of eye left on each side of the threshold.
 
-        I_pp h / 2 = Q sigma + threshold error + residual offset, where h is the worst-case eye
-        height over the swing that the poles leave.
+        I_pp h / 2 = Q sigma + e, where sigma is the noise at the decision, e the threshold error
+        and h the worst-case eye height over the swing that the poles leave.
         """
-        margin = Q_BER * self.decision_noise_ua() + self.threshold_error_ua() + self.worst_residual_ua()
+        margin = Q_BER * self.decision_noise_ua() + self.threshold_error_ua()
         return 2 * margin / self.eye_height()
 
     def code_probabilities(self, offsets_ua, votes=1, noise_ua=0.0):
@@ -297,12 +328,13 @@ class Receiver:
             codes[code] = codes.get(code, 0) + share
         return codes
 
-    def trim_yield_pct(self, votes=PRODUCTION_VOTES, noise_ua=None, step_ua=0.01):
+    def trim_yield_pct(self, votes=None, noise_ua=None, step_ua=0.01):
         """Share of a Gaussian offset spread that trims to within 0.5 uA with thr_code +30 in range.
 
-        The search reads the comparator votes times a trial, with the decision noise of the chain
-        unless noise_ua is given.
+        The search reads the comparator votes times a trial (trim_ctrl's default count unless
+        given), with the decision noise of the chain unless noise_ua is given.
         """
+        votes = search.production_votes() if votes is None else votes
         noise_ua = self.decision_noise_ua() if noise_ua is None else noise_ua
         span = 6 * self.offset_sigma_ua
         offsets = np.arange(-span, span + step_ua, step_ua)
@@ -351,7 +383,15 @@ class Receiver:
             noise=Noise(*(_number(noise, key) for key in ("white", "flicker", "rising"))),
             dac=Dac(tuple(_numbers(dac, "positive_ua", 6)), tuple(_numbers(dac, "negative_ua", 6)), _number(dac, "half_ua")),
             offset_sigma_ua=_number(record, "offset_sigma_ua"),
+            drift_ua=_magnitude(record, "drift_ua"),
         )
+
+
+def _magnitude(record, key):
+    value = _number(record, key)
+    if value < 0:
+        raise ModelError(f"block result {key!r} is a magnitude, not {value}")
+    return value
 
 
 def _pole_record(pole):
@@ -403,7 +443,74 @@ def write_typical(source, target=TYPICAL):
     Path(target).write_text(json.dumps(record, indent=1) + "\n")
 
 
-if __name__ == "__main__":
-    import sys
+# PRODUCTION VOTE COUNT
+# Counts of the form 2^k - 1 are tried, each the largest that trim_ctrl's k-bit tally of high reads holds
 
-    write_typical(sys.argv[1])
+def locked_corners(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise ModelError(f"{limits} names no corner")
+    return corners
+
+
+def read_corners(folder, corners=None):
+    """The model at each corner from a sign-off run's model results (one folder a corner)."""
+    corners = locked_corners() if corners is None else corners
+    receivers = {}
+    for corner in corners:
+        path = Path(folder) / corner / "parameters.json"
+        try:
+            run = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise ModelError(f"no model results for {corner} ({path})") from None
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path} is not JSON: {error}") from None
+        if not isinstance(run, dict) or run.get("corner") != corner:
+            raise ModelError(f"{path} is not a model bench run at {corner}")
+        receivers[corner] = Receiver.from_parameters(run.get("parameters"))
+    return receivers
+
+
+def vote_count(receivers, target_pct=YIELD_TARGET_PCT, bits_max=VOTE_BITS_MAX):
+    """Smallest count of the form 2^k - 1 whose trim yield reaches target_pct at every corner.
+
+    Returns the count and the yield at each corner.
+    """
+    if not receivers:
+        raise ModelError("no corner to count votes for")
+    for bits in range(1, bits_max + 1):
+        votes = (1 << bits) - 1
+        yields = {corner: receiver.trim_yield_pct(votes) for corner, receiver in receivers.items()}
+        if min(yields.values()) >= target_pct:
+            return votes, yields
+    raise ModelError(f"no count up to {(1 << bits_max) - 1} votes reaches {target_pct} % at every corner")
+
+
+def main(arguments):
+    usage = "usage: python3 -m sylrx.model PARAMETERS.json | votes RESULTS/spec/model"
+    if len(arguments) == 1 and arguments[0] != "votes":
+        write_typical(arguments[0])
+        return 0
+    if len(arguments) != 2 or arguments[0] != "votes":
+        print(usage, file=sys.stderr)
+        return 2
+
+    receivers = read_corners(arguments[1])
+    votes, yields = vote_count(receivers)
+    print(f"votes = {votes}")
+    for corner, value in yields.items():
+        print(f"trim_yield_pct_{corner} = {value:.4f}")
+    rtl_votes = search.production_votes()
+    print(f"rtl_votes = {rtl_votes}")
+    for corner, receiver in receivers.items():
+        print(f"rtl_trim_yield_pct_{corner} = {receiver.trim_yield_pct(rtl_votes):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
