@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice) build/rx_core.spice
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl benches layout blocks crossed crossed-schematic signoff test typical datasheet clean
+.PHONY: all setup netlist rtl benches layout blocks crossed crossed-schematic noise-sources signoff test typical datasheet clean
 
 all: netlist rtl benches layout
 
@@ -98,3 +98,9 @@ crossed: netlist rtl benches
 
 crossed-schematic: netlist rtl benches
 	$(PYTHON) benches/crossed/run.py --schematic
+
+# NOISE SOURCES
+# Each device's share of the noise at the decision on the extracted core, at tt and ss_hot; outside CI
+noise-sources: netlist layout
+	signoff sim benches/noise_sources/noise_sources.toml noise_sources --corner tt,ss_hot --out build/noise_sources
+	@for corner in tt ss_hot; do echo "$$corner:"; cat build/noise_sources/spec/noise_sources/$$corner/table.md; done
