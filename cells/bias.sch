@@ -13,7 +13,7 @@ C {devices/opin.sym} -500 200 0 0 {name=p_nbg lab=nbg}
 C {devices/iopin.sym} -500 240 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -500 280 0 0 {name=p_vss lab=vss}
 T {REFERENCE MIRROR} 0 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 270 60 270 {lab=nb}
 C {devices/lab_pin.sym} 60 270 0 1 {name=l11 sig_type=std_logic lab=nb}
 N -20 300 -60 300 {lab=nb}
@@ -22,7 +22,7 @@ N 20 330 60 330 {lab=vss}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 20 300 60 300 {lab=vss}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {20 uA reference, W=6 L=2.5 unit of the TIA sinks} 70 260 0 0 0.2 0.2 {}
+T {20 uA reference, W=2 L=2.5 unit of the TIA sinks} 70 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MI L=1 W=8 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -130 60 -130 {lab=ibias}
 C {devices/lab_pin.sym} 60 -130 0 1 {name=lr1 sig_type=std_logic lab=ibias}
@@ -209,8 +209,7 @@ N 2920 300 2960 300 {lab=vss}
 C {devices/lab_pin.sym} 2960 300 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {pulls pcore down while the cell is off} 2970 260 0 0 0.2 0.2 {}
 T {TIA AND DAC BIAS} 0 1050 0 0 0.5 0.5 {}
-T {First-cut generators, to be retuned with the TIA and the DAC} 0 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M12 L=2.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M12 L=2.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 1570 60 1570 {lab=vg3mir}
 C {devices/lab_pin.sym} 60 1570 0 1 {name=l159 sig_type=std_logic lab=vg3mir}
 N -20 1600 -60 1600 {lab=nb}
@@ -247,7 +246,7 @@ N 420 1630 460 1630 {lab=vg3src}
 C {devices/lab_pin.sym} 460 1630 0 1 {name=l191 sig_type=std_logic lab=vg3src}
 N 420 1600 460 1600 {lab=vss}
 C {devices/lab_pin.sym} 460 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {vg3 is one V_GS above the 0.32 V of R15; W=2 puts the 20 uA at the current density of M3 in tia_half (0.1 mA in 10 um)} 470 1560 0 0 0.2 0.2 {}
+T {vg3 is one V_GS above the 0.32 V of R15, so the input nodes sit one V_GS of M3 lower, 0.48 V at tt and 0.42 V at ss_cold} 470 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1900 0 0 {name=R15 W=1 L=52.7 model=res_high_po spiceprefix=X mult=1}
 N 400 1870 400 1850 {lab=vg3src}
 C {devices/lab_pin.sym} 400 1850 0 1 {name=l197 sig_type=std_logic lab=vg3src}
@@ -286,7 +285,7 @@ C {devices/lab_pin.sym} 1660 1330 0 1 {name=l229 sig_type=std_logic lab=pc}
 N 1620 1300 1660 1300 {lab=vdd}
 C {devices/lab_pin.sym} 1660 1300 0 1 {name=l231 sig_type=std_logic lab=vdd}
 T {pc for the DAC cascodes, one lvt V_SG below vdd. A pfet_01v8 diode above it leaves no room at 1.62 V} 1670 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M19 L=2.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M19 L=2.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1620 1570 1660 1570 {lab=pc}
 C {devices/lab_pin.sym} 1660 1570 0 1 {name=l235 sig_type=std_logic lab=pc}
 N 1580 1600 1540 1600 {lab=nb}

@@ -34,8 +34,8 @@ N 200 30 200 50 {lab=in}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l6 lab=in}
 N 200 0 220 0 {lab=vss}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MS L=2.5 W=120 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Sink, 20x the bias diode (400 uA); 300 um2 and 0.25 V overdrive hold the pair's offset near 1.5 uA} 240 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MS L=2.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Sink, 20x the bias diode (0.43 mA). 0.5 V of overdrive halves its gm against 0.27 V, and with it the sink's white noise at the input; the input node keeps 0.42 V at ss_cold} 240 170 0 0 0.2 0.2 {}
 N 200 170 200 150 {lab=in}
 C {devices/lab_pin.sym} 200 150 0 0 {name=l8 lab=in}
 N 160 200 140 200 {lab=nb}
@@ -44,16 +44,16 @@ N 200 230 200 250 {lab=vss}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l10 lab=vss}
 N 200 200 220 200 {lab=vss}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 -200 0 0 {name=R3 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
-T {R_D3 about 5.2 kohm. M5's offset reaches the input divided by R_D3, so R_D3 is as large as the common-mode loop margin allows} 660 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 -200 0 0 {name=R3 W=2 L=16 model=res_high_po spiceprefix=X mult=1}
+T {R_D3 about 2.6 kohm. The drop across it sets M3's current and, with gm3, the loop gain. M5's offset reaches the input divided by R_D3, and I3 dR/R reaches it directly, so 2 um wide and 32 um2} 660 -230 0 0 0.2 0.2 {}
 N 620 -230 620 -260 {lab=vdd}
 C {devices/lab_pin.sym} 620 -260 0 0 {name=l12 lab=vdd}
 N 620 -170 620 -140 {lab=a}
 C {devices/lab_pin.sym} 620 -140 0 0 {name=l13 lab=a}
 N 600 -200 580 -200 {lab=vss}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M3 common gate, about 0.1 mA; 5 um2 keeps its offset share under 0.8 uA} 660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M3 common gate, about 0.2 mA in moderate inversion. Its voltage noise across the input capacitance is most of the decision noise, so W=80 at L=0.15 gives gm3 near 4 mS (gm/I about 19) for about 0.1 pF more on the input node} 660 -60 0 0 0.2 0.2 {}
 N 620 -30 620 -50 {lab=a}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l15 lab=a}
 N 580 0 560 0 {lab=vg3}

@@ -13,8 +13,8 @@ C {devices/iopin.sym} -300 -170 0 0 {name=p4 lab=ar}
 C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=nb}
 C {devices/iopin.sym} -300 -110 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=MFA L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M_F, 10 uA each; gm_F R_D3 near A/4} 100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=MFA L=0.3 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M_F, 25 uA each; gm_F R_D3 near A/4 of the loop with the faster M3} 100 60 0 0 0.2 0.2 {}
 N 200 -30 200 -50 {lab=ar}
 C {devices/lab_pin.sym} 200 -50 0 0 {name=l1 lab=ar}
 N 160 0 140 0 {lab=ba}
@@ -23,7 +23,7 @@ N 200 30 200 50 {lab=tail}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l3 lab=tail}
 N 200 0 220 0 {lab=vss}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MFR L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MFR L=0.3 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 500 -30 500 -50 {lab=aa}
 C {devices/lab_pin.sym} 500 -50 0 0 {name=l5 lab=aa}
 N 460 0 440 0 {lab=br}
@@ -32,8 +32,8 @@ N 500 30 500 50 {lab=tail}
 C {devices/lab_pin.sym} 500 50 0 0 {name=l7 lab=tail}
 N 500 0 520 0 {lab=vss}
 C {devices/lab_pin.sym} 520 0 2 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 330 200 0 0 {name=MT L=2.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Tail, one bias diode (20 uA)} 390 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 200 0 0 {name=MT L=2.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Tail, 2.5 bias diodes (50 uA)} 390 180 0 0 0.2 0.2 {}
 N 350 170 350 150 {lab=tail}
 C {devices/lab_pin.sym} 350 150 0 0 {name=l9 lab=tail}
 N 310 200 290 200 {lab=nb}

@@ -50,6 +50,10 @@ proc tia::rx_core {} {
     variable strap
     variable gap
 
+    # The pair stands on the common-mode resistor, and the halves' b tracks run through its centre.
+    resistor XRS [dict get $core_size XRS] 90 {viagl 100 viagr 100}
+    nfet MF [dict get $::tia::pair_size MF]
+    set ::tia::b_track [expr {2 * [value XRS hy] + $gap + [value MF hy]}]
     tia_half tia_half
     set half $::tia::exit
     tia_xpair tia_xpair $half
@@ -82,24 +86,23 @@ proc tia::rx_core {} {
     select cell [getcell dac child 0 0 parent 0 [grid $y_dac]]
     identify xdac
 
-    # COMMON-MODE RESISTOR UNDER THE TAIL
-    resistor XRS [dict merge [dict get $core_size XRS] {viagt 100 viagb 100}]
-    set y_xrs [expr {[dict get $pair tail_ring] - $gap - [value XRS hy]}]
-    put XRS 0 $y_xrs
-    set tie [expr {[dict get $pair tail_half_width] - 0.3}]
-    rect metal1 -$tie [expr {$y_xrs + [value XRS hy]}] $tie [dict get $pair tail_ring]
+    # COMMON-MODE RESISTOR UNDER THE PAIR
+    # Its rings carry metal 1 at top and bottom. The foot ties both to vss, and the pair's rings join
+    # the top one.
+    resistor XRS [dict get $core_size XRS] 90 {viagl 100 viagr 100}
+    place XRS [expr {-[value XRS hx]}] 0
+    set floor [dict get $pair floor]
+    if {[top XRS] + $gap > $floor + 1e-6 || [right XRS] + $gap / 2.0 > $edge + 1e-6} {
+        error "the common-mode resistor does not fit under the pair"
+    }
+    set tie [expr {$edge - $gap / 2.0 - 0.3}]
+    rect metal1 -$tie [top XRS] $tie $floor
     set foot [terminal XRS -1]
-    set half_pad [expr {[value XRS w] / 2.0 - 0.4}]
-    rect metal1 -$half_pad $vss_top $half_pad [expr {[y $foot] + 0.5}]
+    rect metal1 [expr {[x $foot] - 0.4}] 0 [expr {[x $foot] + 0.4}] [top XRS]
     set s_y [dict get $half s]
     set head [terminal XRS 1]
-    set x_s 1.5
     segment metal3 0.4 -$edge $s_y $edge $s_y
-    via3 $x_s $s_y
-    segment metal4 0.4 $x_s $s_y $x_s [y $head]
-    stack $x_s [y $head]
-    via3 $x_s [y $head]
-    square metal3 $x_s [y $head] 0.3
+    stack [x $head] $s_y
 
     # BIASES ACROSS THE CENTRE AND UP TO THE TOP EDGE
     set top [expr {$vdd_top + 1.0}]
@@ -108,9 +111,7 @@ proc tia::rx_core {} {
     segment metal3 0.4 -$edge $vg3_y $edge $vg3_y
     via3 3.0 $vg3_y
     segment metal4 0.4 3.0 $vg3_y 3.0 $top
-    via2 -3.0 $nb_y
     via3 -3.0 $nb_y
-    square metal3 -3.0 $nb_y 0.3
     segment metal4 0.4 -3.0 $nb_y -3.0 $top
 
     # INPUTS TO THE DAC
@@ -208,15 +209,19 @@ proc tia::rx_core {} {
 
     # PORTS
     set b_y [dict get $half b]
-    set x_g [expr {$shift - [dict get $half g]}]
-    set x_b [expr {$x_g - 1.0}]
+    lassign [dict get $half g] g_x g_y
+    set x_g [expr {$shift - $g_x}]
+    set x_b [expr {$shift - [dict get $half b_x] - 1.0}]
     set x_in [expr {$shift - [dict get $half in]}]
     pin ina metal2 [expr {-$x_in - 0.16}] $vss_bottom [expr {-$x_in + 0.16}] [expr {$vss_bottom + 0.4}]
     pin inr metal2 [expr {$x_in - 0.16}] $vss_bottom [expr {$x_in + 0.16}] [expr {$vss_bottom + 0.4}]
     pin outa metal2 -$vdd_edge [expr {$out_y - 0.16}] [expr {0.4 - $vdd_edge}] [expr {$out_y + 0.16}]
     pin outr metal2 [expr {$vdd_edge - 0.4}] [expr {$out_y - 0.16}] $vdd_edge [expr {$out_y + 0.16}]
-    foreach name {ba br ga gr} x [list -$x_b $x_b -$x_g $x_g] {
+    foreach name {ba br} x [list -$x_b $x_b] {
         pin $name metal3 [expr {$x - 0.2}] [expr {$b_y - 0.2}] [expr {$x + 0.2}] [expr {$b_y + 0.2}]
+    }
+    foreach name {ga gr} x [list -$x_g $x_g] {
+        pin $name metal3 [expr {$x - 0.2}] [expr {$g_y - 0.2}] [expr {$x + 0.2}] [expr {$g_y + 0.2}]
     }
     foreach name {sign m5 m4 m3 m2 m1 m0 half} {
         pin $name {*}[label_rect $labels $name $y_dac]

@@ -4,14 +4,16 @@
 namespace eval tia {
     variable half_size {
         R1 {w 5.73 l 21.5}
-        R3 {w 1 l 16}
+        R3 {w 2 l 16}
         R5 {w 1 l 6}
         M1 {w 20 l 0.15 nf 4}
-        MS {w 120 l 2.5 nf 8}
-        M3 {w 10 l 0.5 nf 2}
+        MS {w 40 l 2.5 nf 8}
+        M3 {w 80 l 0.15 nf 16}
         M5 {w 4 l 0.2 nf 1}
     }
     variable gap 1.2            ;# between neighbouring guard rings
+    variable input_gap 1.8      ;# between M3 and MS, for the input pin and the vg3 tie
+    variable b_track 13.85      ;# centre of the pair's devices, which the top cell sets
     variable geom {}
     variable exit {}
     variable gencell_of
@@ -131,14 +133,14 @@ proc tia::nfet {name size {orient 0} {options {}}} {
 }
 
 # Widths other than the kit's fixed ones are drawn by the 1p41 generator with its limits opened
-proc tia::resistor {name size} {
+proc tia::resistor {name size {orient 0} {options {}}} {
     set w [dict get $size w]
-    set params [dict create w $w l [dict get $size l] nx 1 guard 1]
+    set params [dict merge [dict create w $w l [dict get $size l] nx 1 guard 1] $options]
     set fixed {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     if {[dict exists $fixed $w]} {
-        make $name res_high_po_[dict get $fixed $w] $params
+        make $name res_high_po_[dict get $fixed $w] $params $orient
     } else {
-        make $name res_high_po_1p41 [dict merge $params [dict create wmin $w wmax $w]]
+        make $name res_high_po_1p41 [dict merge $params [dict create wmin $w wmax $w]] $orient
     }
 }
 
@@ -197,12 +199,21 @@ proc tia::gate_bar {name side} {
     segment metal1 0.23 {*}[gate $name $first $side] {*}[gate $name $last $side]
 }
 
-# Metal 1 filling the gap between a ring's top edge and the bottom edge of the ring above
-proc tia::bridge {lower upper} {
-    set half [expr {min([value $lower hx], [value $upper hx]) - 0.3}]
-    set x [value $upper x]
-    rect metal1 [expr {$x - $half}] [expr {[value $lower y] + [value $lower hy]}] \
-        [expr {$x + $half}] [expr {[value $upper y] - [value $upper hy]}]
+# A device placed by its lower left corner
+proc tia::place {name left bottom} {
+    put $name [expr {$left + [value $name hx]}] [expr {$bottom + [value $name hy]}]
+}
+
+proc tia::left {name} {
+    return [expr {[value $name x] - [value $name hx]}]
+}
+
+proc tia::right {name} {
+    return [expr {[value $name x] + [value $name hx]}]
+}
+
+proc tia::top {name} {
+    return [expr {[value $name y] + [value $name hy]}]
 }
 
 # An unused gate contact of a short gate has too little metal 1 on its own
@@ -223,149 +234,170 @@ proc tia::strap {name k0 dy} {
 }
 
 # THE HALF
-# Columns from the outer edge: R1 over M1, R5 over M5, R3 over M3, all standing on the sink MS.
-# Every device has its own tap ring, tied to the next by metal 1. Magic forbids rings of two subcells
-# that share an edge, and a ring with metal 1 on two adjacent sides can get mcon errors at the corner,
-# so rings carry metal 1 on opposite sides only.
+# Three rows stand on the vss rail: the transistors M1, MS, M3 and M5 from the outer edge, then R1 and
+# R5 lying on their side, then R3. Every device has its own tap ring. Rings carry metal 1 on opposite
+# sides only, because a ring with metal 1 on two adjacent sides can get mcon errors at the corner.
+# The input node joins M1, MS and M3 on one metal 2 strap, and M3 has it on its eight inner strips.
+# M3 sits next to M5 and the pair, so that node a stays short.
 proc tia::tia_half {cell {r1_length {}}} {
     variable half_size
     variable gap
+    variable input_gap
+    variable b_track
     set size $half_size
     if {$r1_length ne {}} {dict set size R1 l $r1_length}
     start $cell
 
-    nfet MS [dict get $size MS] 90 {viagl 100 viagr 100}
-    foreach name {M1 M5 M3} {nfet $name [dict get $size $name] 0 {viagt 100 viagb 100}}
-    foreach name {R1 R5 R3} {resistor $name [dict get $size $name]}
+    # Metal 1 covers the lower part of each input strip and the upper part of the others, where the
+    # straps land. Full strips side by side would put 14 fF between the input and node a.
+    foreach name {M1 MS M3 M5} options {
+        {viasrc -40 viadrn +40} {} {viasrc +40 viadrn -40} {}
+    } {
+        nfet $name [dict get $size $name] 0 [dict merge {viagt 100 viagb 100} $options]
+    }
+    foreach name {R1 R5 R3} {resistor $name [dict get $size $name] 90}
 
     # PLACEMENT
-    set top [expr {2 * [value MS hy]}]
-    put MS [value MS hx] [value MS hy]
-    set x 0
-    set previous 0
-    foreach {transistor resistor} {M1 R1 M5 R5 M3 R3} {
-        set half [expr {max([value $transistor hx], [value $resistor hx])}]
-        if {$previous > 0} {set x [expr {$x + $previous + $gap}]}
-        set x [expr {$x + $half}]
-        set previous $half
-        set ym [expr {$top + $gap + [value $transistor hy]}]
-        put $transistor $x $ym
-        put $resistor $x [expr {$ym + [value $transistor hy] + $gap + [value $resistor hy]}]
-        bridge MS $transistor
-        bridge $transistor $resistor
-    }
+    # R1 keeps its outer end when its length changes, so that its output terminal stays in place.
+    # R3 has node a at its inner end, above M3's last strip.
+    place M1 0 0
+    place MS [expr {[right M1] + $gap}] 0
+    place M3 [expr {[right MS] + $input_gap}] 0
+    place M5 [expr {[right M3] + $gap}] 0
+    set row2 [expr {max([top M1], [top M3], [top MS], [top M5]) + $gap}]
+    place R1 0 $row2
+    set x_b [x [strip M5 0]]
+    put R5 [expr {$x_b - [dict get $size R5 l] / 2.0 - 1.0}] [expr {$row2 + [value R5 hy]}]
+    set row3 [expr {max([top R1], [top R5]) + $gap}]
+    set x_a [x [strip M3 [value M3 nf]]]
+    put R3 [expr {$x_a - [dict get $size R3 l] / 2.0 - 1.0}] [expr {$row3 + [value R3 hy]}]
     set outer -0.6
-    set inner [expr {max(2 * [value MS hx], $x + $previous) + 0.5}]
-    set half_finger [expr {[value MS w] / 2.0}]
+    set inner [expr {max([right M5], [right R5], [right R3]) + $gap / 2.0}]
 
     # SUPPLY RAILS
     set vss_bottom -1.3
-    rect metal1 $outer $vss_bottom $inner 0.115
-    # The rail stays where the nominal R1 puts it, so that a half with another R1 still abuts the rest.
-    set r1_top [expr {[value R1 y] + [value R1 hy] + ([dict get $half_size R1 l] - [value R1 l]) / 2.0}]
-    set vdd_bottom [expr {max($r1_top, [value R3 y] + [value R3 hy], [value R5 y] + [value R5 hy]) + 0.6}]
+    set vss_top 0.115
+    rect metal1 $outer $vss_bottom $inner $vss_top
+    set vdd_bottom [expr {max([top R1], [top R5], [top R3]) + 0.6}]
     set vdd_top [expr {$vdd_bottom + 1.0}]
     rect metal2 $outer $vdd_bottom $inner $vdd_top
-    foreach name {R1 R5 R3} {
-        set point [terminal $name 1]
+    foreach name {R1 R3 R5} side {1 -1 -1} {
+        set point [terminal $name $side]
         via1 {*}$point
         segment metal2 0.32 {*}$point [x $point] $vdd_bottom
     }
 
-    # SINK SOURCES TO VSS, DRAINS TO THE INPUT
-    set x_in_outer [x [strip M1 0]]
-    set x_in_inner [x [strip M3 0]]
-    set nf_ms [value MS nf]
-    foreach x_vss [list [expr {[value MS x] - 0.9 * $half_finger}] [value MS x] [expr {[value MS x] + 0.85 * $half_finger}]] {
-        for {set k 0} {$k <= $nf_ms} {incr k 2} {
-            via1 {*}[strip MS $k [expr {$x_vss - [value MS x]}]]
+    # INPUT STRAP AND PIN
+    set in_y [expr {[value M3 y] - 1.0}]
+    foreach name {M1 MS M3} first {0 1 1} {
+        for {set k $first} {$k <= [value $name nf]} {incr k 2} {
+            via1 [x [strip $name $k]] $in_y
         }
-        via1 $x_vss [expr {($vss_bottom + 0.115) / 2.0}]
-        segment metal2 0.32 $x_vss $vss_bottom $x_vss [y [strip MS 0]]
     }
-    foreach x_in [list $x_in_outer $x_in_inner] {
-        for {set k 1} {$k <= $nf_ms} {incr k 2} {
-            via1 {*}[strip MS $k [expr {$x_in - [value MS x]}]]
-        }
-        segment metal2 0.32 $x_in [y [strip MS [expr {$nf_ms - 1}]]] $x_in [y [strip M1 0 -1.2]]
+    segment metal2 0.32 [x [strip M1 0]] $in_y [x [strip M3 [expr {[value M3 nf] - 1}]]] $in_y
+    set x_in [expr {[right MS] + 0.45}]
+    segment metal2 0.32 $x_in $in_y $x_in $vss_bottom
+
+    # SINK SOURCES TO VSS
+    set vss_y [expr {($vss_bottom + $vss_top) / 2.0}]
+    for {set k 0} {$k <= [value MS nf]} {incr k 2} {
+        set point [strip MS $k -2.0]
+        via1 {*}$point
+        via1 [x $point] $vss_y
+        segment metal2 0.32 {*}$point [x $point] $vss_y
     }
-    segment metal2 0.32 $x_in_inner $vss_bottom $x_in_inner [y [strip MS [expr {$nf_ms - 1}]]]
 
     # SINK GATE TO NB
+    # The bias crosses M3's gate row between the rows, on metal 3.
     gate_bar MS 1
-    set nb_y [y [gate MS [expr {$nf_ms / 2}] 1]]
-    set nb_x [x [gate MS 0 1]]
-    via1 $nb_x $nb_y
-    segment metal2 0.32 $nb_x $nb_y $inner $nb_y
+    set nb_y [expr {$row2 - 0.4}]
+    set nb_tap [gate MS [expr {[value MS nf] - 1}] 1]
+    via1 {*}$nb_tap
+    segment metal2 0.32 {*}$nb_tap [x $nb_tap] $nb_y
+    via2 [x $nb_tap] $nb_y
+    segment metal3 0.4 [x $nb_tap] $nb_y $inner $nb_y
 
-    # M1 INPUT, OUTPUT AND GATE
-    strap M1 0 -1.2
-    strap M1 1 1.2
-    set out [strip M1 1 1.2]
-    segment metal2 0.32 $outer [y $out] {*}$out
-    set r1_bottom [terminal R1 -1]
-    via1 {*}$r1_bottom
-    segment metal2 0.32 [value M1 x] [y $out] {*}$r1_bottom
-    set x_g [expr {[value M1 x] + [value M1 hx] + 0.67}]
+    # M1 OUTPUT AND GATE
+    # The output leaves between the rows, clear of the input strips.
+    strap M1 1 1.5
+    set out_y [expr {$row2 - $gap / 2.0}]
+    set x_out [x [strip M1 1]]
+    set r1_out [terminal R1 -1]
+    segment metal2 0.32 $x_out [y [strip M1 1 1.5]] $x_out [y $r1_out]
+    segment metal2 0.32 $x_out [y $r1_out] {*}$r1_out
+    via1 {*}$r1_out
+    segment metal2 0.32 $outer $out_y $x_out $out_y
+    set x_g [expr {[right M1] + $gap / 2.0}]
     gate_bar M1 -1
     gate_bar M1 1
     set g_bottom [gate M1 0 -1]
     set g_top [gate M1 [first_gate M1 1] 1]
     segment metal1 0.23 {*}$g_bottom $x_g [y $g_bottom]
     segment metal1 0.23 {*}$g_top $x_g [y $g_top]
-    stack $x_g [y $g_bottom]
-    stack $x_g [y $g_top]
+    segment metal1 0.23 $x_g [y $g_bottom] $x_g [y $g_top]
+    set g_y [value M1 y]
+    stack $x_g $g_y
+
+    # M3 DRAIN TO R3 AND THE A TRACK, GATE TO VG3
+    strap M3 0 1.5
+    set strap_y [y [strip M3 0 1.5]]
+    set a_y [expr {$b_track - 1.5}]
+    set r3_a [terminal R3 1]
+    via1 {*}$r3_a
+    segment metal2 0.32 $x_a $strap_y {*}$r3_a
+    via2 $x_a $a_y
+    segment metal3 0.4 $x_a $a_y $inner $a_y
+    set x_vg3 [expr {[left M3] - 0.65}]
+    gate_bar M3 -1
+    gate_bar M3 1
+    set vg3_bottom [gate M3 0 -1]
+    set vg3_top [gate M3 1 1]
+    segment metal1 0.23 {*}$vg3_bottom $x_vg3 [y $vg3_bottom]
+    segment metal1 0.23 {*}$vg3_top $x_vg3 [y $vg3_top]
+    segment metal1 0.23 $x_vg3 [y $vg3_bottom] $x_vg3 [y $vg3_top]
+    stack $x_vg3 [y $vg3_top]
+
+    # The vg3 track runs over the top of M3's ring, away from the node a strips.
+    set vg3_y [expr {[top M3] - 0.1}]
+    segment metal3 0.4 $x_vg3 [y $vg3_top] $x_vg3 $vg3_y
+    segment metal3 0.4 $x_vg3 $vg3_y $inner $vg3_y
 
     # M5 GATE, DRAIN AND SOURCE
-    set a_y [y [gate M5 0 1]]
-    set b_y [expr {$a_y + 1.0}]
-    set x_a [expr {[value M5 x] - [value M5 hx] - 0.41}]
-    segment metal1 0.23 {*}[gate M5 0 1] $x_a $a_y
-    stack $x_a $a_y
+    set s_y [expr {[value M5 y] + 0.65}]
+    set x_ga [expr {[left M5] - $gap / 2.0}]
+    set gate_a [gate M5 0 1]
+    segment metal1 0.23 {*}$gate_a $x_ga [y $gate_a]
+    via1 $x_ga [y $gate_a]
+    segment metal2 0.32 $x_a $strap_y $x_ga $strap_y
+    segment metal2 0.32 $x_ga $strap_y $x_ga [y $gate_a]
     pad_fill M5 0 -1
     set drain [strip M5 0 [expr {[value M5 w] / 2.0 - 0.5}]]
+    set r5_b [terminal R5 1]
     via1 {*}$drain
-    set r5_bottom [terminal R5 -1]
-    via1 [x $drain] [y $r5_bottom]
-    segment metal2 0.32 {*}$drain [x $drain] [y $r5_bottom]
-    via2 [x $drain] $b_y
-    segment metal3 0.4 [expr {$x_g + 1.0}] $b_y $inner $b_y
-    segment metal3 0.4 $x_g [expr {min([y $g_bottom], $b_y)}] $x_g [expr {max([y $g_top], $b_y)}]
-    set source [strip M5 1 -1.0]
-    set s_y [y $source]
-    stack {*}$source
-    segment metal3 0.4 {*}$source $inner $s_y
-
-    # M3 INPUT, A AND VG3
-    strap M3 0 -1.2
-    strap M3 1 1.2
-    set drain [strip M3 1]
-    set r3_bottom [terminal R3 -1]
-    via1 [x $drain] [y $r3_bottom]
-    segment metal2 0.32 [x $drain] [expr {min($a_y, [y [strip M3 1 1.2]])}] [x $drain] [y $r3_bottom]
-    via2 [x $drain] $a_y
-    segment metal3 0.4 $x_a $a_y $inner $a_y
-    set x_vg3 [expr {[value M3 x] + [value M3 hx] + 0.5}]
-    set vg3_y [y [gate M3 0 -1]]
-    segment metal1 0.23 {*}[gate M3 0 -1] $x_vg3 $vg3_y
-    stack $x_vg3 $vg3_y
-    segment metal3 0.4 $x_vg3 $vg3_y $inner $vg3_y
+    via1 {*}$r5_b
+    segment metal2 0.32 {*}$drain $x_b $b_track
+    via2 $x_b $b_track
+    segment metal3 0.4 $x_b $b_track $inner $b_track
+    set source [strip M5 1]
+    stack [x $source] $s_y
+    segment metal3 0.4 [x $source] $s_y $inner $s_y
 
     # PINS
     set edge [expr {$inner - 0.4}]
-    pin in metal2 [expr {$x_in_inner - 0.16}] $vss_bottom [expr {$x_in_inner + 0.16}] [expr {$vss_bottom + 0.4}]
-    pin out metal2 $outer [expr {[y $out] - 0.16}] [expr {$outer + 0.4}] [expr {[y $out] + 0.16}]
+    pin in metal2 [expr {$x_in - 0.16}] $vss_bottom [expr {$x_in + 0.16}] [expr {$vss_bottom + 0.4}]
+    pin out metal2 $outer [expr {$out_y - 0.16}] [expr {$outer + 0.4}] [expr {$out_y + 0.16}]
     pin a metal3 $edge [expr {$a_y - 0.2}] $inner [expr {$a_y + 0.2}]
-    pin b metal3 $edge [expr {$b_y - 0.2}] $inner [expr {$b_y + 0.2}]
-    pin g metal3 [expr {$x_g - 0.2}] [expr {$b_y - 0.2}] [expr {$x_g + 0.2}] [expr {$b_y + 0.2}]
+    pin b metal3 $edge [expr {$b_track - 0.2}] $inner [expr {$b_track + 0.2}]
+    pin g metal3 [expr {$x_g - 0.2}] [expr {$g_y - 0.35}] [expr {$x_g + 0.2}] [expr {$g_y + 0.35}]
     pin s metal3 $edge [expr {$s_y - 0.2}] $inner [expr {$s_y + 0.2}]
-    pin nb metal2 $edge [expr {$nb_y - 0.16}] $inner [expr {$nb_y + 0.16}]
+    pin nb metal3 $edge [expr {$nb_y - 0.2}] $inner [expr {$nb_y + 0.2}]
     pin vg3 metal3 $edge [expr {$vg3_y - 0.2}] $inner [expr {$vg3_y + 0.2}]
     pin vdd metal2 $outer $vdd_bottom $inner $vdd_top
-    pin vss metal1 $outer $vss_bottom $inner 0.115
+    pin vss metal1 $outer $vss_bottom $inner $vss_top
 
-    set ::tia::exit [dict create inner $inner outer $outer a $a_y b $b_y s $s_y nb $nb_y vg3 $vg3_y \
-        out [y $out] in $x_in_inner g $x_g vss [list $vss_bottom 0.115] vdd [list $vdd_bottom $vdd_top]]
+    set ::tia::exit [dict create inner $inner outer $outer a $a_y b $b_track s $s_y nb $nb_y vg3 $vg3_y \
+        out $out_y in $x_in g [list $x_g $g_y] b_x $x_b vss [list $vss_bottom $vss_top] \
+        vdd [list $vdd_bottom $vdd_top]]
     save $cell
 }
 

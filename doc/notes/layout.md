@@ -10,7 +10,7 @@ The scripts are sourced into one Magic session. A first draft of dac.tcl defined
 
 ## A planted slip that LVS already sees
 
-The layout fault was first drawn as the replica's R_D1 2 um short (19.5 um instead of 21.5 um). LVS compares resistor lengths within 1%, so it refused the layout and no row was reached. The planted slip is now 0.2 um (0.9%), which LVS accepts and which moves the threshold at thr_code +30 from 15.0 to 17.8 uA at tt.
+The layout fault was first drawn as the replica's R_D1 2 um short (19.5 um instead of 21.5 um). LVS compares resistor lengths within 1%, so it refused the layout and no row was reached. The planted slip is now 0.2 um (0.9%), which LVS accepts. In the current floor plan it moves the threshold at thr_code +30 from 14.97 to 17.11 uA at tt (17.8 uA in the first one).
 
 ## Replica input capacitance
 
@@ -36,3 +36,57 @@ The 1.5 fF left on inr is the six contacts and their joints. Junctions are in th
 Both DRC decks report zero errors and LVS matches. At tt, threshold_code_30 stays at 14.98 uA, the transimpedance at 84.67 dBohm and the peaking at 0 dB, while the bandwidth moves from 593.3 to 591.1 MHz. The loop margin at ss_cold moves from 62.1 to 61.9 deg. The planted R_D1 slip reads 17.81 uA at thr_code +30 and is still caught.
 
 Note that the model's value for the four units is 2.19 pF at tt, not 2.15 pF, because the model adds 0.19 fF/um of perimeter. It is 2.47 pF with cap high (the ss corners) and 1.93 pF with cap low (the ff corners), while the benches' photodiode and pad stay at 2.15 pF. The replica input is therefore 40 fF heavier than the active input at tt, 320 fF heavier at ss and 220 fF lighter at ff. The layout follows the schematic's size, which LVS holds to 1 %.
+
+## Floor plan for the larger input stage
+
+The quieter input stage (M3 80/0.15 in 16 fingers, R_D3 2 um wide, the sink 40 um, the M_F pair 10 um, the tail 5 um) no longer fit the old floor plan, which stood the sink under three columns with R_D1 upright and made the halves 62 um tall. The DAC sets the core's width, so we now draw each half in three low rows on the vss rail. The transistors come first (M1, MS, M3 and M5 from the outer edge), then R_D1 and R_D5 lying on their side, then R_D3. The pair and the tail stand level on the centre line, on the common-mode resistor, which lies under them. The b tracks run through the centre of MFA and MFR, so the crossed gate wires keep equal lengths. The core shrinks from 126.9 by 184.6 um (23,426 um2) to 126.9 by 144.4 um (18,322 um2).
+
+M3 has the input on its eight inner strips and node a on the nine outer ones. LVS swaps source and drain freely, and the extracted input carries 13.2 um2 of M3 diffusion against 14.7 um2 the other way round. M3 sits next to M5 and the pair, which keeps node a short. The input strap runs from M1 over MS to M3, and the input leaves for the DAC between MS and M3.
+
+## Strip coupling in M3
+
+With the generator's full metal 1 on every strip, the 16 strips of M3 put 13.5 fF between the input and node a (1.1 fF in the old two-finger M3). We set the generator's via coverage to 40 %, so that metal 1 covers only the lower part of each input strip and the upper part of each node a strip, where the straps land. The coupling fell to 6.3 fF. The rest lies between the local interconnect strips, which stay full length for the diffusion contacts. M1 gets the same split, and ina to outa fell from 3.3 to 1.6 fF.
+
+## Wiring and the local loop
+
+The local loop loses much of its margin to wiring. We ran the loop deck at ss_cold on the extracted netlist with groups of Magic's capacitors deleted.
+
+| Loop deck at ss_cold | Phase margin (deg) |
+|---|---|
+| Schematic | 84.9 |
+| Extracted, as drawn | 67.5 |
+| No capacitor on node a | 77.0 |
+| No capacitor on node b | 73.6 |
+| No capacitor on the input | 69.8 |
+| No coupling between node a and the input | 70.7 |
+| No coupling between nodes a and b | 69.0 |
+| No wiring capacitor at all | 81.7 |
+
+Most of the cost is coupling that the devices themselves bring (M3's strips, node a beside the tail in the 10 um M_F, the b wires across the pair), not track length. Node a fell from 26.5 to 15.4 fF between the first floor plan and this one, yet the margin moved by only 0.2 deg. We also drew MFA and MFR as two 5 um fingers, which LVS merges and which halves their drain area on node a. The margin stayed at 67.1 deg, and the extracted pair no longer simulated the schematic's single finger (the loop gain moved from 7.65 to 7.77 dB), so we kept one finger.
+
+## Results
+
+Both DRC decks report zero errors and LVS matches. The table gives the sum of Magic's capacitors on each net.
+
+| Net | Old floor plan (fF) | Now (fF) |
+|---|---|---|
+| ina, inr | 51.6, 53.0 | 42.4, 43.9 |
+| outa, outr | 10.11, 10.11 | 5.94, 5.94 |
+| aa, ar | 6.78, 6.77 | 15.44, 15.46 |
+| ba, br | 6.03, 6.27 | 6.66, 6.88 |
+| ga, gr | 2.86, 2.86 | 2.83, 2.83 |
+
+The replica input is still 1.5 fF heavier than the active one, from the MIM's contacts and joints.
+
+| Bench on the extracted core | Corner | Extracted | Schematic |
+|---|---|---|---|
+| ac, transimpedance (dBohm) | tt | 83.59 | 83.57 |
+| ac, bandwidth (MHz) | tt | 488.5 | 484.7 |
+| ac, peaking (dB) | tt | 0 | 0 |
+| noise, input-referred (uA rms) | tt | 0.309 | 0.307 |
+| loop, phase margin (deg) | ss_cold | 67.5 | 84.9 |
+| loop, phase margin (deg) | ff_cold | 58.6 | 76.6 |
+| threshold_code_30 (uA) | tt | 14.97 | |
+| threshold_code_30 with the R_D1 slip (uA) | tt | 17.11 | |
+
+The schematic column runs the same decks with rx_core from its schematic. The other corners of these benches were not run.
