@@ -286,10 +286,22 @@ def test_vote_count_known_answer():
     assert noisy(2.4).trim_yield_pct(1023) < model.YIELD_TARGET_PCT <= yields["tt"]
 
 
-def test_vote_count_fails_when_the_range_is_short():
-    # an offset spread of 8 uA leaves the +16.75 uA range in about 2% of parts, whatever the count
+def test_vote_count_where_the_range_caps_the_yield():
+    # an offset spread of 8 uA leaves the +16.75 uA range in about 2 % of parts, whatever the count,
+    # so the count only has to bring the search within 0.01 % of a noiseless one
+    short = receiver(model.Block(1000.0, (1e9,)), model.Noise(white_for(0.9), 0.0, 0.0), sigma=8.0)
+    ceiling = short.trim_yield_pct(votes=1, noise_ua=0.0)
+    assert 95 < ceiling < 99
+    targets = model.vote_targets({"tt": short})
+    assert targets["tt"] == pytest.approx(ceiling - model.NOISE_LOSS_PCT)
+    votes, yields = model.vote_count({"tt": short})
+    assert yields["tt"] >= ceiling - model.NOISE_LOSS_PCT
+    assert short.trim_yield_pct(votes >> 1) < ceiling - model.NOISE_LOSS_PCT
+
+
+def test_vote_count_fails_when_no_count_fits():
     with pytest.raises(model.ModelError):
-        model.vote_count({"tt": receiver(sigma=8.0)}, bits_max=4)
+        model.vote_count({"tt": noisy(2.4)}, bits_max=4)
     with pytest.raises(model.ModelError):
         model.vote_count({})
 

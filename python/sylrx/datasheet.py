@@ -27,6 +27,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 NOISE_CORNERS = ["tt", "ss_hot"]
+PREVIOUS_NOISE = ROOT / "doc" / "datasheet" / "noise_previous_tt.csv"
 MISMATCH_CORNER = "ss_cold"
 RESIDUAL_LIMIT_UA = 0.5
 GDS = ROOT / "build" / "layout" / "rx_core.gds"
@@ -102,8 +103,8 @@ def read_figures(path):
 
 
 def read_table(path, columns):
-    """Numeric columns of a CSV file with a header line, every row complete."""
-    lines = [line for line in _need(path).read_text().splitlines() if line.strip()]
+    """Numeric columns of a CSV file with a header line, every row complete; '#' lines are comments."""
+    lines = [line for line in _need(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
     header = lines[0].split(",") if lines else []
     missing = [name for name in columns if name not in header]
     if missing:
@@ -243,8 +244,11 @@ def draw_transimpedance(responses, path, run, source):
     _save(figure, path, run, f"{source}, and the model")
 
 
-def draw_noise(noises, path, run, source):
+def draw_noise(noises, path, run, source, previous=None):
     figure, (axes,) = _figure()
+    if previous is not None:
+        axes.loglog(previous["frequency_hz"], previous["tia_pa_rthz"], ":", color="0.4",
+                    label="tt, previous input stage")
     for corner, table in noises.items():
         axes.loglog(table["frequency_hz"], table["tia_pa_rthz"], color=COLOURS[corner], label=f"{corner}, simulated")
         axes.loglog(table["frequency_hz"], table["model_pa_rthz"], "--", color=COLOURS[corner],
@@ -379,6 +383,7 @@ def load(results):
                                             ["frequency_hz", "chain_dbohm", "model_dbohm"]) for corner in CORNERS}
     data["noises"] = {corner: read_table(spec / "model" / corner / "noise.csv",
                                          ["frequency_hz", "tia_pa_rthz", "model_pa_rthz"]) for corner in NOISE_CORNERS}
+    data["noise_previous"] = read_table(PREVIOUS_NOISE, ["frequency_hz", "tia_pa_rthz"])
     transfer = read_table(spec / "model" / "tt" / "dac_transfer.csv", ["code", "threshold_ua"])
     if list(transfer["code"]) != list(range(search.CODE_MIN, search.CODE_MAX + 1)):
         raise DatasheetError(f"{spec}/model/tt/dac_transfer.csv: codes are not {search.CODE_MIN}..{search.CODE_MAX}")
@@ -429,7 +434,7 @@ def draw(data, folder):
     folder.mkdir(parents=True, exist_ok=True)
     run, source = data["run"], data["source"]
     draw_transimpedance(data["responses"], folder / "transimpedance.png", run, source)
-    draw_noise(data["noises"], folder / "noise_density.png", run, source)
+    draw_noise(data["noises"], folder / "noise_density.png", run, source, data.get("noise_previous"))
     draw_eye(data["eyes"], folder / "eye.png", run, source)
     draw_offsets(data["before"], data["after"], folder / "offset_trim.png", run, source)
     draw_dac(data["transfer"], folder / "dac_transfer.png", run)

@@ -18,6 +18,7 @@ NOISE_WHOLE_HZ = 20e9        # far above the last pole, for the noise at the dec
 TRIM_LIMIT_UA = 0.5
 THRESHOLD_CODE = 30
 YIELD_TARGET_PCT = 99.99
+NOISE_LOSS_PCT = 0.01          # what the search may lose to noise where the DAC range caps the yield
 VOTE_BITS_MAX = 16
 TYPICAL = Path(__file__).with_name("typical.json")
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sylrx.limits.toml"
@@ -472,19 +473,27 @@ def read_corners(folder, corners=None):
     return receivers
 
 
-def vote_count(receivers, target_pct=YIELD_TARGET_PCT, bits_max=VOTE_BITS_MAX):
-    """Smallest count of the form 2^k - 1 whose trim yield reaches target_pct at every corner.
+def vote_targets(receivers, target_pct=YIELD_TARGET_PCT, loss_pct=NOISE_LOSS_PCT):
+    """Yield each corner's search must reach: target_pct, or within loss_pct of a noiseless search
+    where the DAC's range alone leaves less than target_pct + loss_pct."""
+    return {corner: min(target_pct, receiver.trim_yield_pct(votes=1, noise_ua=0.0) - loss_pct)
+            for corner, receiver in receivers.items()}
+
+
+def vote_count(receivers, target_pct=YIELD_TARGET_PCT, bits_max=VOTE_BITS_MAX, loss_pct=NOISE_LOSS_PCT):
+    """Smallest count of the form 2^k - 1 that meets every corner's target of vote_targets.
 
     Returns the count and the yield at each corner.
     """
     if not receivers:
         raise ModelError("no corner to count votes for")
+    targets = vote_targets(receivers, target_pct, loss_pct)
     for bits in range(1, bits_max + 1):
         votes = (1 << bits) - 1
         yields = {corner: receiver.trim_yield_pct(votes) for corner, receiver in receivers.items()}
-        if min(yields.values()) >= target_pct:
+        if all(yields[corner] >= targets[corner] for corner in receivers):
             return votes, yields
-    raise ModelError(f"no count up to {(1 << bits_max) - 1} votes reaches {target_pct} % at every corner")
+    raise ModelError(f"no count up to {(1 << bits_max) - 1} votes reaches its target at every corner")
 
 
 def main(arguments):
@@ -501,6 +510,8 @@ def main(arguments):
     print(f"votes = {votes}")
     for corner, value in yields.items():
         print(f"trim_yield_pct_{corner} = {value:.4f}")
+    for corner, receiver in receivers.items():
+        print(f"noiseless_trim_yield_pct_{corner} = {receiver.trim_yield_pct(votes=1, noise_ua=0.0):.4f}")
     rtl_votes = search.production_votes()
     print(f"rtl_votes = {rtl_votes}")
     for corner, receiver in receivers.items():

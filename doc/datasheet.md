@@ -23,86 +23,77 @@ Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high R 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/sylrx.toml` (SIGNOFF PASS), the run that CI repeats on each landing. "extracted" means the whole macro as transistors with rx_core from its extracted layout, "model" the Python model fitted to block runs of the same corner.
+Every figure below comes from one run of `signoff run signoff/sylrx.toml`, the run that CI repeats on each landing. It ended SIGNOFF OPEN, with only the decision-noise row at tt failing, and that row is in the pending list. "extracted" means the whole macro as transistors with rx_core from its extracted layout, "model" the Python model fitted to block runs of the same corner.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, dBohm | >= 74 | extracted | 84.7 | 84.6 | 84.1 | 85.5 | 82.8 |
-| -3 dB bandwidth, MHz | >= 350 (450 stretch) | extracted | 593 | 549 | 542 | 724 | 602 |
-| Peaking, dB | <= 1.5 | extracted | 0.00 | 0.17 | 0.00 | 0.00 | 0.00 |
-| Input noise to 350 MHz, uA rms | <= 0.8 | extracted, .noise estimate | | | 0.583 | | |
+| Transimpedance, dBohm | >= 74 | extracted | 83.6 | 83.7 | 83.2 | 84.4 | 81.4 |
+| -3 dB bandwidth, MHz | >= 350 (450 stretch) | extracted | 488 | 429 | 409 | 596 | 522 |
+| Peaking, dB | <= 1.5 | extracted | 0.00 | 0.13 | 0.00 | 0.00 | 0.00 |
+| Input noise to 350 MHz, uA rms | <= 0.8 | extracted, .noise estimate | | | 0.343 | | |
+| Noise at the decision, 1 kHz to 10 GHz, uA rms | <= 0.60 at tt (own row) | extracted, .noise estimate | 0.966 | 0.799 | 1.008 | 0.987 | 1.129 |
 | Bit errors, PRBS7 at 30 uA pp | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
 | Clocked search completes | 1 | extracted | 1 | 1 | 1 | 1 | 1 |
-| Eye opening, UI | >= 0.7 | extracted | 0.967 | 0.923 | 0.973 | 0.965 | 0.982 |
-| Supply power, mW | <= 16 | extracted | 8.64 | | | | |
-| Local loop phase margin, deg | >= 45 | extracted | 73.6 | 62.1 | 71.6 | 69.3 | 89.1 |
-| Local loop gain, dB | printed | extracted | 9.0 | 9.3 | 7.9 | 10.3 | 7.9 |
-| Start-up memory, mV | <= 2 | extracted | 0.01 | 0.04 | 0.02 | 0.01 | 0.01 |
-| Start-up step ratio | >= 0.8 | extracted | 1.000 | 0.995 | 0.999 | 0.951 | 0.956 |
-| Threshold at thr_code +30, uA | 15 +/- 0.5 (own row) | extracted | 14.98 | 14.73 | 15.14 | 14.91 | 14.94 |
-| Model bandwidth error, % | <= 10 | model and extracted | 1.6 | 5.9 | 1.9 | 2.5 | 0.6 |
-| Sensitivity at BER 1e-12, uA pp | <= 12, stretch, at tt | model | 36.9 | 33.5 | 40.4 | 38.1 | 42.5 |
-| Trim yield, % | printed, at tt | model | 99.999 | 100.0 | 99.998 | 99.999 | 99.996 |
+| Eye opening, UI | >= 0.7 | extracted | 0.972 | 0.925 | 0.977 | 0.969 | 0.983 |
+| Bit errors, PRBS7 at 12 uA pp, thr_code +12 | 0 (own row) | extracted | 0 | 0 | 0 | 0 | 0 |
+| Eye opening at 12 uA pp, UI | >= 0.7 (own row) | extracted | 0.975 | 0.952 | 0.992 | 0.994 | 0.990 |
+| Supply power, mW | <= 16 | extracted | 8.62 | | | | |
+| Local loop phase margin, deg | >= 45 | extracted | 81.1 | 67.5 | 86.5 | 58.6 | 98.1 |
+| Local loop gain, dB | printed | extracted | 7.5 | 7.7 | 6.7 | 9.0 | 6.4 |
+| Start-up memory, mV | <= 2 | extracted | 0.01 | 0.03 | 0.03 | 0.00 | 0.01 |
+| Start-up step ratio | >= 0.8 | extracted | 0.937 | 0.960 | 0.998 | 0.988 | 0.993 |
+| Threshold at thr_code +30, uA | 15 +/- 0.5 (own row) | extracted | 14.97 | 14.73 | 15.14 | 14.88 | 14.87 |
+| Model bandwidth error, % | <= 10 | model and extracted | 3.7 | 2.2 | 2.3 | 1.3 | 2.2 |
+| Sensitivity at BER 1e-12, uA pp | <= 12 at tt (stretch), 15 elsewhere (goal) | model | 16.2 | 14.8 | 17.6 | 16.8 | 18.2 |
+| Trim yield at 511 votes, % | printed, at tt | model | 99.87 | 99.89 | 99.98 | 99.36 | 99.75 |
 
 | Mismatch row | Limit | Source | Samples | Result |
 |---|---|---|---|---|
-| Offset before trim, uA | printed | extracted | 30 at ss_cold | -6.36 to +7.10, sigma 3.44 |
-| Residual after trim, uA | <= 0.5 | extracted | 30 at ss_cold | 0.251 at worst |
-| Drift from -40 to 125 C after a 27 C trim, uA | <= 3 | extracted | 15 at ss_cold and 15 at ff_hot | 1.04 at worst |
+| Offset before trim, uA | printed | extracted | 30 at ss_cold | -10.09 to +6.07, sigma 3.91 |
+| Residual after trim, uA | <= 0.5 | extracted | 30 at ss_cold | 0.253 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA | <= 3 | extracted | 15 at ss_cold and 15 at ff_hot | 1.38 at worst |
 
 | Logic row | Limit | Result |
 |---|---|---|
-| Failed tests of the cocotb bench | 0 | 0 of 9 (205,132 checks, 1,748 searches) |
-| Outputs unknown after reset | 0 | 0 over 14,361 clock edges |
+| Failed tests of the cocotb bench | 0 | 0 of 9 |
+| Outputs unknown after reset | 0 | 0 |
 | Routing and antenna violations after the stock flow | 0 | 0 |
-| Worst setup slack, slow and fast with 5 % derate, ns | >= 0 | 3.075 (slow), 4.807 (fast) |
-| Worst hold slack, slow and fast with 5 % derate, ns | >= 0 | 0.446 (slow), 0.160 (fast) |
+| Worst setup slack, slow and fast with 5 % derate, ns | >= 0 | 3.075 (slow) |
+| Worst hold slack, slow and fast with 5 % derate, ns | >= 0 | 0.160 (fast) |
 
 ### The drawn core
 
-rx_core measures 126.9 by 184.6 um (23,432 um2). `signoff run signoff/sylrx_core.toml` finds no DRC error in Magic or in the kit's KLayout deck and an LVS match. The local loop's gain and phase margin on the extracted core are the loop rows above, both modes measured and the worse margin printed.
+rx_core measures 126.9 by 144.4 um (18,322 um2). `signoff run signoff/sylrx_core.toml` finds no DRC error in Magic or in the kit's KLayout deck and an LVS match. The local loop's gain and phase margin on the extracted core are the loop rows above, both modes measured and the worse margin printed. The drawn core keeps about 17 deg less loop margin at ss_cold than the schematic (67.5 against 84.9 deg), most of it from the capacitance that M3, M5 and the pair bring to nodes a and b.
 
 ### The model against the transistors
 
 | Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| -3 dB bandwidth, MHz | model | 604 | 583 | 554 | 707 | 607 |
-| -3 dB bandwidth, MHz | extracted, in the model bench | 595 | 550 | 544 | 725 | 603 |
-| Transimpedance, dBohm | model | 84.7 | 84.6 | 84.1 | 85.5 | 82.8 |
-| Input pole with the photodiode, MHz | model | 589 | 568 | 516 | 704 | 593 |
-| Noise to 350 MHz, uA rms | model | 0.489 | 0.446 | 0.621 | 0.421 | 0.566 |
-| Noise over the whole band, uA rms | model | 2.40 | 2.11 | 2.62 | 2.47 | 2.69 |
-| Eye height left by the poles | model | 0.998 | 0.997 | 0.994 | 1.000 | 0.998 |
-| Offset sigma from the blocks, uA | model, 30 samples a block | 3.22 | 3.09 | 2.89 | 3.61 | 3.49 |
-| DAC full scale, +63 / -63, uA | model | 31.66 / -31.66 | 30.90 / -30.90 | 31.69 / -31.69 | 31.77 / -31.77 | 32.24 / -32.23 |
-| DAC step error, uA | model | 0.003 | 0.013 | 0.004 | 0.005 | 0.013 |
-| DAC worst bit error, uA | model | 0.080 | 0.309 | 0.097 | 0.134 | 0.373 |
+| -3 dB bandwidth, MHz | model | 472 | 440 | 401 | 589 | 512 |
+| -3 dB bandwidth, MHz | extracted, in the model bench | 490 | 430 | 410 | 597 | 523 |
+| Transimpedance, dBohm | model | 83.6 | 83.8 | 83.2 | 84.4 | 81.4 |
+| Noise to 350 MHz, uA rms | model | 0.327 | 0.307 | 0.367 | 0.318 | 0.369 |
+| Noise at the decision, uA rms | model | 0.893 | 0.785 | 0.958 | 0.949 | 1.033 |
+| Eye height left by the poles | model | 0.992 | 0.990 | 0.976 | 0.999 | 0.994 |
 | Worst residual after a noiseless search, uA | model | 0.260 | 0.255 | 0.259 | 0.262 | 0.263 |
+| Drift from a 27 C trim, uA | extracted, 10 samples in the model bench | 1.18 | 1.25 | 1.25 | 1.13 | 1.13 |
+| Offset sigma from the blocks, uA | model, 30 samples a block | 5.61 | 5.36 | 4.72 | 6.79 | 6.10 |
 
-The model's noise to 350 MHz at ss_hot is 0.621 uA against the noise deck's 0.583 uA, because it integrates the TIA's density through its own response and leaves out the later stages' small share. The offset spread from the blocks at ss_cold is 3.09 uA sigma, against 3.44 uA over trim_dc's 30 samples of the whole macro. The bit errors are the corner's systematic ones, read through the TIA, and unit mismatch enters only through trim_dc's samples.
-
-## How the figures were made
-
-- Every transistor figure comes from `signoff run signoff/sylrx.toml`, with rx_core (both TIA halves, the cross-coupled pair, the DAC and the replica's MIM) simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. signoff's values file marks these rows "schematic" because the netlist is not all extracted. The source column below says "extracted" for them.
-- ac and noise are plain .ac and .noise decks of the whole macro at its decision point (thr_code +30 against 15 uA of light). The noise figure is a .noise estimate, integrated from 1 kHz to 350 MHz over the 1 MHz transimpedance.
-- receive runs the whole macro in a transient with trim_ctrl in the loop through d_cosim (three votes a bit to keep the run short), performs the dark search against -3.3 uA of injected offset, decodes two PRBS7 periods, then resets with thr_code set to the returned code_out and decodes a third. The transient is noiseless.
-- trim_dc and trim_drift run the search of trim_ctrl step for step as operating points in the shared ngspice library, over 30 and 15 mismatch samples. threshold finds the input current at which dout turns at a given code, by bisection to 2 nA.
-- loop measures the TIA's local loop in both modes by Tian's double injection, with each M1 gate joined to its b through a 0 V source. startup ramps the supply with kicks and then steps the input.
-- The model figures come from the model bench, which simulates the blocks at each corner, fits the model and compares its bandwidth with the whole chain simulated in the same command.
-- The logic figures come from the cocotb bench of trim_ctrl around the model's comparator, the Icarus reset test, and the stock OpenROAD flow of trim_ctrl on sky130hd at its slow and fast corners with a 5 % derate.
-- Every curve below is drawn by `make datasheet` from the results of the same run, and says so in its footer.
+The model's decision noise integrates the TIA's fitted density through its own poles, so it leaves out the later stages' share, which the decision_noise deck includes (0.893 against 0.966 uA at tt). The offset spread from the blocks at ss_cold is 5.36 uA sigma, against 3.91 uA over trim_dc's 30 samples of the whole macro. Both are 30-sample estimates and each carries about 13 % of its own uncertainty, so the two disagree by more than that. The DAC full scale and bit errors are printed by the model bench and unchanged by the input stage.
 
 ## The model
 
-`python/sylrx/model.py` multiplies the blocks' responses. The TIA with its photodiode is a gain over an input pole and the local loop's complex pair, fitted to the simulated response below 3 GHz. Each LA stage and the CML buffer is a gain over one pole, each fitted with its next stage as load. The input-referred noise density of the TIA with its photodiode is white + flicker / f + rising f^2, fitted to its .noise run. The DAC is each bit's threshold current, read by nulling the TIA output against the photocurrent, for both signs, and the half unit. The offset spread is drawn from 30 mismatch samples of each block at the corner, each stage's offset referred to the photocurrent through the gains ahead of it.
+`python/sylrx/model.py` multiplies the blocks' responses. The TIA with its photodiode is a gain over an input pole and the local loop's complex pair, fitted to the simulated response below 3 GHz. Each LA stage and the CML buffer is a gain over the fewest poles that fit it within 3 % (two for la_input, whose filter adds one), and every block carries the rest of the chain as its load. The input-referred noise density of the TIA with its photodiode is white + flicker / f + rising f^2, fitted to its .noise run. The DAC is each bit's threshold current, read by nulling the TIA output against the photocurrent, for both signs, and the half unit. The offset spread is drawn from 30 mismatch samples of each block at the corner, each stage's offset referred to the photocurrent through the gains ahead of it.
 
-From these the model predicts the -3 dB bandwidth, the noise to 350 MHz and over the whole band, the sensitivity at BER 1e-12 (Q = 7.4 against the whole-band noise, with the threshold error and the worst residual counted against the eye that the poles leave), and the trim yield (the share of a Gaussian offset spread whose search under the decision noise, with 2047 votes a bit, ends within 0.5 uA with thr_code +30 in range).
+From these the model predicts the -3 dB bandwidth, the noise to 350 MHz and over the whole band, the sensitivity at BER 1e-12, and the trim yield. The sensitivity is 2 (Q sigma + e) / h with Q = 7.4, sigma the noise over the whole band, h the eye height that the poles leave, and e the worst residual after a noiseless search plus the drift from a 27 C trim, which the model bench measures on ten seeded mismatch samples of the macro at the corner's process and supply. The trim yield is the share of a Gaussian offset spread whose search under the decision noise, with trim_ctrl's production count of 511 votes a bit, ends within 0.5 uA with thr_code +30 in range. `python3 -m sylrx.model votes RESULTS/spec/model` gives the smallest count of the form 2^k - 1 that reaches 99.99 % at every corner, or comes within 0.01 % of a noiseless search where the DAC's range caps the yield lower.
 
 ## Curves
 
 ![Transimpedance](datasheet/transimpedance.png)
 
 ![Input noise density](datasheet/noise_density.png)
+
+The dotted curve is the previous input stage at tt (`doc/datasheet/noise_previous_tt.csv`, written by the model bench on that design). The rising term at 1 GHz fell by about half, while the flicker corner moved up with M3's shorter channel.
 
 ![Eye at the CML buffer output](datasheet/eye.png)
 
@@ -114,7 +105,9 @@ From these the model predicts the -3 dB bandwidth, the noise to 350 MHz and over
 
 ## Misses
 
-- Sensitivity (stretch): 36.9 uA pp at tt against 12 uA pp. The comparator sees the noise of the whole band, 2.4 uA rms at tt, because the input-referred density rises with frequency across the photodiode's 2.15 pF and the chain keeps gain to about 2 GHz. A band limit alone reaches about 16 uA pp while the bandwidth row holds, and the rest needs a quieter input stage. At 30 uA pp the model gives a BER near 1e-9. The transistor runs decode 30 uA pp with no error because ngspice transients are noiseless.
-- Offset spread: 3.44 uA sigma over trim_dc's samples and 3.09 uA from the blocks at ss_cold, above the plan's 3 uA budget. No row limits it, and the residual and drift rows are met in every sample.
+- Noise at the decision: 0.966 uA at tt against the 0.60 uA of its row, after three recorded attempts (`doc/notes/decision_noise.md`). Before the input stage was resized it was 2.60 uA.
+- Sensitivity (stretch): 16.2 uA pp at tt against 12 uA pp, and 14.8 to 18.2 uA pp at the other corners against their goal of 15 uA pp (36.9 uA pp at tt before). The transistor runs decode 12 and 30 uA pp with no error because ngspice transients are noiseless.
+- Trim yield: 99.36 to 99.98 % against 99.99 %. The offset spread (3.91 uA sigma over trim_dc's samples, 4.7 to 6.8 uA from the blocks) leaves the +16.75 uA end of the usable range too close, whatever the vote count.
+- Offset spread and drift: above the plan's 3 uA budget, and the drift rose from 1.04 to 1.38 uA. No row limits the spread, and the residual and drift rows are met in every sample.
 - The core's own loop row is met on the extracted core at every corner but counted by signoff as met on the schematic, because its bias and load have no layout. It stands in `signoff/pending` as a tool item.
-- Not run: antenna and density checks of the core (signoff runs neither), a noisy transient, the flow's `make lvs` (it fails as installed), and mismatch of the extracted core beyond trim_dc and trim_drift.
+- Not run: antenna and density checks of the core (signoff runs neither), the foundry's MIM placement rule over the DAC (the older KLayout deck's capm.10, not in the deck that signoff runs), a noisy transient, the flow's `make lvs` (it fails as installed), mismatch of the extracted core beyond trim_dc, trim_drift and the model's drift samples, and the crossed corners on the resized input stage.

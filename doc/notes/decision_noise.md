@@ -1,45 +1,88 @@
-# Noise at the decision and the trim vote count
+# Noise at the decision
 
-The noise row integrates the input-referred noise to 350 MHz, and reads 0.58 uA at ss_hot. The comparator, however, sees the noise of the whole chain. The input-referred density of the TIA with its photodiode rises with the square of frequency above about 30 MHz (the input stage's voltage noise across 2.15 pF), from 18 pA/rtHz at 30 MHz to 107 pA/rtHz at 1 GHz at tt, and the chain still has half its gain at 1 GHz.
+The comparator sees the noise of the whole chain, not the 350 MHz of the noise row. The TIA's input-referred density rises with the square of frequency above about 30 MHz, because the input stage's voltage noise acts across the photodiode's 2 pF, its 0.15 pF pad and the input node's own capacitance. The figure that sets the sensitivity is therefore `decision_noise`: a .noise run of the whole macro from the photocurrent to the CML buffer output, integrated from 1 kHz to 10 GHz over the 1 MHz transimpedance.
 
-We checked this on the transistors with a .noise run of the whole chain at tt, integrated to a rising stop frequency:
+## Where the noise came from
 
-| Stop | Output noise | Input-referred |
-|---|---|---|
-| 350 MHz | 7.7 mV | 0.45 uA |
-| 1 GHz | 23.1 mV | 1.35 uA |
-| 3 GHz | 42.8 mV | 2.50 uA |
-| 10 GHz | 44.5 mV | 2.60 uA |
-| 30 GHz | 44.5 mV | 2.60 uA |
+`make noise-sources` runs `benches/noise_sources/noise_sources.py` on the extracted core at tt and ss_hot. It integrates every device's contribution to the decision, refers it to the input, and groups the core's devices by role (an extracted device is known by its nets). The last column is each source's density at 50 MHz, which is the white floor.
 
-The model, which integrates its fitted density through its own poles to 20 GHz, gives 2.40 uA at tt and 2.1 to 2.7 uA over the corners.
+Before the redesign (the core as landed before this work, run with the same bench):
 
-## Sensitivity
+| Source | uA rms, tt | Share, tt | pA/rtHz at 50 MHz, tt | uA rms, ss_hot | Share, ss_hot |
+|---|---|---|---|---|---|
+| M3 replica | 1.599 | 37.8 % | 4.1 | 1.605 | 35.4 % |
+| M3 active | 1.438 | 30.6 % | 3.7 | 1.492 | 30.5 % |
+| M_F pair | 0.926 | 12.7 % | 3.8 | 0.990 | 13.4 % |
+| R_D3 replica | 0.502 | 3.7 % | 1.7 | 0.520 | 3.7 % |
+| R_D3 active | 0.459 | 3.1 % | 1.7 | 0.488 | 3.3 % |
+| M5 replica | 0.424 | 2.7 % | 1.7 | 0.489 | 3.3 % |
+| M5 active | 0.401 | 2.4 % | 1.7 | 0.476 | 3.1 % |
+| MS sink replica | 0.302 | 1.4 % | 10.5 | 0.282 | 1.1 % |
+| MS sink active | 0.298 | 1.3 % | 10.4 | 0.291 | 1.2 % |
+| M1, R_D5, rpd, bias and the rest | 0.54 | 4.2 % | | 0.58 | 4.0 % |
+| total | 2.599 | 100 % | 18.4 | 2.700 | 100 % |
 
-With Q = 7.4 against 2.4 uA, the model's sensitivity at BER 1e-12 is 37 uA pp at tt (33 to 42 uA pp over the corners), against the stretch target of 12 uA pp. The receiver still decodes 30 uA pp in every transistor run, because ngspice transients are noiseless. At 30 uA pp the model gives Q of about 6, or a BER near 1e-9.
+Two things stand out:
 
-The miss is set by the noise bandwidth, not by the signal bandwidth. We ran the model at tt with the three LA poles moved down together, which is what a band limit in the LA would do:
+- M3, the common-gate device at the loop's input, made two thirds of the noise. It ran at 0.1 mA in strong inversion (W=10, L=0.5, gm/I of 9.7), so its voltage noise, 4kT gamma / gm3, was about 5 nV/rtHz a half.
+- The white floor was 18.4 pA/rtHz, and the two sinks made 15 pA/rtHz of it. The kit's model gives the L=2.5 sink about twice the long-channel 4kT (2/3) gm (10.5 pA/rtHz at 3.1 mS against 5.8). R_D1 adds 4kT/R of 3.7 pA/rtHz a half.
 
-| LA poles | Bandwidth | Noise at the decision | Eye height | Sensitivity |
-|---|---|---|---|---|
-| as built (3.2 to 4.8 GHz) | 604 MHz | 2.40 uA | 0.998 | 36.9 uA pp |
-| 2.0 GHz | 520 MHz | 1.72 uA | 0.996 | 26.8 uA pp |
-| 1.5 GHz | 464 MHz | 1.38 uA | 0.995 | 21.9 uA pp |
-| 1.0 GHz | 375 MHz | 0.97 uA | 0.986 | 15.9 uA pp |
-| 0.8 GHz | 325 MHz | 0.79 uA | 0.971 | 13.4 uA pp |
+## What was changed
 
-A band limit alone cannot reach 12 uA pp while the bandwidth row (350 MHz) holds. The rising term itself must fall, which means more gm in M1 for less voltage noise at the input (the supply power is 8.6 mW against 16 mW), or a smaller input capacitance, which the photodiode fixes. That is a new front end, so we have not made the change. The stretch row stays unmet, and the datasheet lists it.
+| Device | Before | After | Why |
+|---|---|---|---|
+| M3 | W=10 L=0.5, 0.1 mA | W=80 L=0.15, 0.2 mA | gm/I of 19 in moderate inversion and twice the current give 4 mS |
+| R_D3 | W=1 L=16, 5.2 kohm | W=2 L=16, 2.6 kohm | the drop across it sets M3's current |
+| M_F pair | W=4, 10 uA each | W=10, 25 uA each | gm_F R_D3 near A/4 again, so the differential loop gain stays near its old value |
+| MT | one diode (20 uA) | 2.5 diodes (50 uA) | M_F's current |
+| MS sinks and every nb device | W=120 (sink), W=6 (diode) | W=40, W=2 | the same 0.43 mA at 0.5 V of overdrive, which halves gm and the sink's white noise |
+| la_input | no filter | MIM pairs across its inputs (2 x 2.5 x 2.5 um) and outputs (2 x 3.2 x 3.2 um) | the TIA output pole with R_D1, and a third pole with R_L |
 
-## Trim vote count
+The total sink current is unchanged. M1's share of it fell from 0.3 to 0.2 mA, so the TIA output sits higher (1.25 V at ss_cold against 0.95 V needed by la_input). The input node sits at 0.48 V at tt and 0.42 V at ss_cold, which leaves the sink saturated at 0.5 V of overdrive. The supply power at tt stayed near 8.7 mW.
 
-The same noise reaches the trim search, where each read of dout is 20 ns from the next and so is independent. The model's exact search statistics (every path of the seven decisions, each kept with the binomial tail of Phi(margin / sigma)) give these trim yields at tt with a 3.2 uA offset spread:
+After the redesign, extracted core, `make noise-sources` on the landed layout:
 
-| Votes a bit | Yield at tt | Yield at ff_hot |
-|---|---|---|
-| noiseless | 100 % | 100 % |
-| 255 | 97.0 % | 95.5 % |
-| 511 | 99.4 % | 98.8 % |
-| 1023 | 99.95 % | 99.85 % |
-| 2047 | 99.999 % | 99.996 % |
+| Source | uA rms, tt | Share, tt | pA/rtHz at 50 MHz, tt | uA rms, ss_hot | Share, ss_hot |
+|---|---|---|---|---|---|
+| M3 replica | 0.499 | 26.7 % | 2.2 | 0.506 | 25.2 % |
+| M3 active | 0.448 | 21.5 % | 2.1 | 0.462 | 21.0 % |
+| M_F pair | 0.319 | 10.9 % | 5.6 | 0.341 | 11.4 % |
+| M5 replica | 0.273 | 8.0 % | 2.8 | 0.309 | 9.4 % |
+| M5 active | 0.251 | 6.7 % | 2.9 | 0.293 | 8.5 % |
+| MS sink replica | 0.197 | 4.2 % | 7.6 | 0.174 | 3.0 % |
+| MS sink active | 0.192 | 4.0 % | 7.6 | 0.176 | 3.1 % |
+| R_D3 replica | 0.144 | 2.2 % | 2.2 | 0.153 | 2.3 % |
+| R_D3 active | 0.138 | 2.1 % | 2.2 | 0.147 | 2.1 % |
+| M1, R_D1, R_D5, rpd, bias and the rest | 0.37 | 13.7 % | | 0.39 | 14.0 % |
+| total | 0.966 | 100 % | 16.1 | 1.008 | 100 % |
 
-trim_ctrl's default VOTES is now 2047. A search takes 7 x 2050 clocks, 287 us at 50 MHz, which costs nothing in a production test. The receive bench keeps its own count of 3 because its transient is noiseless.
+The decision noise fell from 2.60 to 0.97 uA at tt and from 2.70 to 1.01 uA at ss_hot. Most of that came from the band (the chain kept half its gain at 1 GHz before, and now falls by 8 dB there and 17 dB at 2 GHz), and the rest from M3's lower voltage noise. The white floor fell from 18.4 to 16.1 pA/rtHz.
+
+## The attempts
+
+Each step was run on the schematic with the ac, loop and decision-noise decks at the five corners and trim_dc at ss_cold. Offsets are sigma over the samples given.
+
+| Step | decision_noise tt / ss_hot, uA | bandwidth tt / ss_hot, MHz | worst loop margin | offset sigma, uA | Outcome |
+|---|---|---|---|---|---|
+| as landed | 2.47 / 2.61 | 582 / 512 | 68 deg | 3.49 (12) | |
+| 1: M3 W=80 L=0.15, R_D3 halved, la_input filter, sinks at 0.5 V | 0.85 / 0.89 | 450 / 371 | 39.7 deg (ss_cold) | | loop row fails; bandwidth at ss_hot under 403 MHz |
+| 2: as 1 with M_F for A/4, R_D3 at 1.6 kohm | 0.79 / 0.83 | 484 / 407 | 91 deg | 7.1 (12) | offset spread more than doubled, rejected |
+| 3: as 2 with R_D3 at 2.6 kohm over 32 um2 (landed) | 0.90 / 0.94 | 485 / 403 | 77 deg | 5.53 (30) | landed; 0.97 / 1.01 uA extracted |
+
+Other steps that were run and not kept:
+
+- R_D3 left at 5.2 kohm with M3 at W=80: 1.25 uA at tt, with 38 deg of loop margin at ff_cold.
+- M3 at W=160: more gm/I buys little, and the added capacitance raises the noise (0.98 against 0.90 uA).
+- A PMOS source feeding node a beside R_D3, so that M3 runs at 0.25 to 0.3 mA with R_D3 at 4 to 5.5 kohm: 0.97 to 1.06 uA. At 1 GHz node a is set by its capacitance, and M3's noise referred to the input grows with R_D3 there.
+- Larger M1, M5 and M_F for a lower offset (M1 W=30 L=0.2, M5 W=6 L=0.3, R_D5 L=5): 4.65 uA of offset (30 samples) against 5.53, for 0.96 uA of noise and 60 deg of schematic loop margin at ss_cold. The drawn core loses about 17 deg against the schematic at ss_cold (67.5 against 84.9 deg for the landed sizes), so that step would not hold 45 deg once extracted.
+- Band shaping alone, with the old input stage: 16 uA pp at best while the bandwidth row holds.
+
+The filter was placed by a sweep of the two MIM pairs: at a given bandwidth at ss_hot the noise varies by only a few per cent over the split between the TIA output pole and the third pole. The sizes keep ss_hot at 403 MHz, 15 % over the bandwidth row. The R and C corners move both RC poles, so the bandwidth runs from 403 MHz at ss_hot to 585 MHz at ff_cold, and the noise at tt pays for that spread.
+
+## Trade against the offset
+
+M3's current is the drop across R_D3 over R_D3, and the drop is limited by node a's level at ss_cold. A lower noise therefore wants a smaller R_D3, but every gate offset in the loop (M5, M1 through A5, M3 through A5) reaches the input divided by R_D3, and the larger M_F current adds its own. A DC sensitivity run at ss_cold (1 mV on one gate of the active half) gives 0.59 uA/mV for M1, 0.27 for M5, 0.48 for each M_F, 0.52 for M3 and 1.96 for the sink, against single-device sigmas of 3.0, 6.0, 2.4, 1.1 and 0.4 mV. The spread before trim rose from 3.44 to about 5.5 uA sigma at ss_cold. Every sample still trims to within the residual row, but the +16.75 uA end of the usable range is then about 3 sigma away, so the trim yield is limited by the range and not by the search's votes.
+
+## Result
+
+The 0.60 uA goal of the decision-noise row and the 12 uA pp stretch row are missed after the three attempts above. Both stay in `signoff/pending` with their best figures. Reaching 0.60 uA needs about 40 pA/rtHz of rising density at 1 GHz against 49 now and a white floor near 14 pA/rtHz, and in this topology both cost offset or loop margin faster than they save noise.

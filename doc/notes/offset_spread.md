@@ -32,3 +32,17 @@ The spread stays above the plan's 3 uA. The next steps would be a larger R_D1, w
 ## With the kit's compatibility mode
 
 The trim benches later moved to the kit's HSPICE compatibility (see the compatibility note). trim_dc's 30 samples at ss_cold now read -6.36 to +7.10 uA, sigma 3.44 uA. The model bench draws 30 mismatch samples of each block and reads 3.09 uA at ss_cold, with the TIA at 2.07, la_input at 1.60 and the later stages at 1.44 uA.
+
+## After the quieter input stage
+
+The input stage was resized for the noise at the decision (`doc/notes/decision_noise.md`). M3 now carries 0.2 mA through an R_D3 of 2.6 kohm, half the old value, so every gate offset of the loop reaches the input divided by less. A DC sensitivity run at ss_cold (1 mV on one gate of the active half) gives:
+
+| Device | uA per mV | sigma of V_GS, mV | Share of the spread, uA (both halves) |
+|---|---|---|---|
+| M1 | 0.59 | 3.0 | 2.5 |
+| M5 | 0.27 | 6.0 | 2.3 |
+| M_F | 0.48 | 2.4 | 1.6 |
+| MS sink | 1.96 | 0.4 | 1.2 |
+| M3 | 0.52 | 1.1 | 0.8 |
+
+The sigma of V_GS comes from 30 separate instances of each device at its own current, with the kit's mismatch on. trim_dc now reads 3.91 uA sigma over its 30 extracted samples, and the model's block samples 4.7 to 6.8 uA. Larger M1, M5 and M_F lowered the schematic spread from 5.5 to 4.6 uA but took the loop margin at ss_cold to 60 deg on the schematic, which the drawn core would not keep, so they were not used.
