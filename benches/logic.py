@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -14,7 +13,7 @@ TEST_MODULE = "test_trim_ctrl"
 
 sys.path.insert(0, str(ROOT / "python"))
 
-from sylrx import search
+from sylrx import records, search
 
 # BUILDS
 # VOTES is a parameter, and Icarus sets it at compile time, so each count is its own build. The
@@ -74,13 +73,7 @@ def read_results(path, expected):
 
 def read_figures(path, keys):
     """Numbers that a test wrote to its own record."""
-    path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ResultsError(f"no record {path}") from None
-    except json.JSONDecodeError as error:
-        raise ResultsError(f"record {path} is not JSON: {error}") from None
+    record = records.read_json(path, ResultsError)
     if not isinstance(record, dict):
         raise ResultsError(f"record {path} is not a table")
     figures = {}

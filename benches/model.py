@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from sylrx import model, search, trim
+from sylrx import model, records, search, trim
 from sylrx.ngspice import Ngspice, SimulationError
 from sylrx.trim import CODE_PINS, check_core, pin_levels, signoff_environment
 
@@ -262,13 +262,7 @@ def held_offset_ua(receiver, code):
 
 def read_drift(path, sample):
     """A drift sample's record: its code and its offset at each temperature."""
-    path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SimulationError(f"drift sample {sample} wrote no record {path}") from None
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"drift record {path} is not JSON: {error}") from None
+    record = records.read_json(path, SimulationError, f"drift sample {sample} wrote no record {path}")
     offsets = record.get("offsets_ua") if isinstance(record, dict) else None
     code = record.get("code") if isinstance(record, dict) else None
     if record.get("sample") != sample or not isinstance(offsets, dict) or isinstance(code, bool) or \

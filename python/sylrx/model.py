@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal, special, stats
 
-from sylrx import search
+from sylrx import records, search
 
 BIT_RATE = 500e6
 Q_BER = 7.4                  # BER 1e-12 as the specification counts it
@@ -461,12 +461,7 @@ def read_corners(folder, corners=None):
     receivers = {}
     for corner in corners:
         path = Path(folder) / corner / "parameters.json"
-        try:
-            run = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise ModelError(f"no model results for {corner} ({path})") from None
-        except json.JSONDecodeError as error:
-            raise ModelError(f"{path} is not JSON: {error}") from None
+        run = records.read_json(path, ModelError, f"no model results for {corner} ({path})")
         if not isinstance(run, dict) or run.get("corner") != corner:
             raise ModelError(f"{path} is not a model bench run at {corner}")
         receivers[corner] = Receiver.from_parameters(run.get("parameters"))
