@@ -72,7 +72,7 @@ The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zer
 - The same trade raised the offset spread before trim to 3.91 uA sigma over trim_dc's samples and 4.7 to 6.8 uA from the model's block samples, against the plan's 3 uA. The residual and drift rows are met in every sample, but the +16.75 uA end of the usable range caps the model's trim yield at 99.36 to 99.98 % against 99.99 %.
 - trim_ctrl votes 511 times a bit, which brings every corner within 0.01 % of a noiseless search. The drift after a 27 C trim rose from 1.04 to 1.38 uA with the offset spread.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`; they were not rerun on the resized input stage.
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun on the resized input stage with rx_core extracted, and every row is met at every crossing (55.7 deg of loop margin and 411 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -27,6 +27,23 @@ Each of the ten benches runs once at each crossing through `signoff sim`, six ru
 
 ## Summary
 
+The latest run is `make crossed` on the resized input stage (M3 in moderate inversion, the M_F pair for the new loop, the band shaped in la_input), with rx_core extracted from its layout and the other blocks schematic. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
+
+| Row (limit) | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
+|---|---|---|---|---|---|
+| Transimpedance, dBohm (>= 74) | 77.5 | 76.6 | 90.1 | 86.1 | 80.4 |
+| Bandwidth, MHz (>= 350) | 542 | 513 | 411 | 413 | 573 |
+| Peaking, dB (<= 1.5) | 0 | 0 | 0 | 0 | 0 |
+| Loop phase margin, deg (>= 45) | 98.7 | 105.8 | 55.7 | 78.6 | 86.3 |
+| Start-up memory, mV (<= 2) | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 |
+| Start-up step ratio (>= 0.8) | 0.995 | 1.001 | 0.944 | 0.988 | 1.005 |
+
+ff_cold_highrc keeps the least loop margin, as before (57.4 deg on the earlier extracted core), and with tt_highrc the least bandwidth, because la_input's filter is res_high_po against MIM and both are at their high end there.
+
+The summary below is of the earlier input stage.
+
+## Summary of the earlier input stage
+
 Both runs below were made on the same netlists, the first with rx_core from its schematic (`make crossed-schematic`) and the second with rx_core extracted from its layout (`make crossed`). The other blocks are schematic in both. Every row is met at every crossing in both runs, and no run failed.
 
 | Row (limit) | Netlist | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
@@ -55,6 +72,8 @@ The first schematic run of this configuration, on the previous tia_half (R_D3 W=
 The same run voided cml_buf at ss_hot_lowrc and ff_hot_lowv. At a gain of 0.72 the buffer's response fell by at most 2.8 dB up to 500 GHz and then rose again, so its -3 dB measure found no point. The block bench now prints the loss at 5 GHz instead, which is well above the chain's bandwidth.
 
 ## Schematic table
+
+From `make crossed-schematic` on the earlier input stage.
 
 Made by `make crossed-schematic` (50 runs in 1.5 min).
 
@@ -252,7 +271,9 @@ No failures.
 
 ## Extracted table
 
-Made by `make crossed`, with rx_core extracted from `build/layout/rx_core.gds` (50 runs in 2.0 min).
+From `make crossed` on the resized input stage, as written to `build/crossed/table.md`.
+
+Crossed corners on the configured netlists, 50 runs in 1.3 min.
 
 | Bench | Figure | Limit | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
 |---|---|---|---|---|---|---|---|
@@ -319,14 +340,14 @@ Made by `make crossed`, with rx_core extracted from `build/layout/rx_core.gds` (
 | la_chain | la_idd_ma |  | 1.9985 | 1.8717 | 1.4731 | 1.4148 | 1.8833 |
 | la_chain | buf_out_cm_v |  | 1.2858 | 1.3001 | 1.6662 | 1.4967 | 1.4931 |
 | la_chain | la_gain_db |  | 20.861 | 20.045 | 28.257 | 25.354 | 23.042 |
-| la_chain | la_f3_hz |  | 2.1353e+09 | 2.2246e+09 | 1.7543e+09 | 1.6858e+09 | 2.2697e+09 |
+| la_chain | la_f3_hz |  | 1.4212e+09 | 1.4526e+09 | 1.0103e+09 | 9.7686e+08 | 1.5037e+09 |
 | la_chain | la_gain |  | 11.043 | 10.052 | 25.873 | 18.522 | 14.194 |
-| la_chain | la_bw_ghz |  | 2.1353 | 2.2247 | 1.7543 | 1.6858 | 2.2697 |
+| la_chain | la_bw_ghz |  | 1.4212 | 1.4526 | 1.0103 | 0.97686 | 1.5037 |
 | la_chain | la_buf_gain_db |  | 18.042 | 17.159 | 28.436 | 24.311 | 21.276 |
-| la_chain | la_buf_f3_hz |  | 2.082e+09 | 2.1737e+09 | 1.706e+09 | 1.637e+09 | 2.2086e+09 |
-| la_chain | la_buf_bw_ghz |  | 2.082 | 2.1737 | 1.706 | 1.637 | 2.2086 |
+| la_chain | la_buf_f3_hz |  | 1.3957e+09 | 1.4312e+09 | 9.9772e+08 | 9.6236e+08 | 1.4769e+09 |
+| la_chain | la_buf_bw_ghz |  | 1.3957 | 1.4312 | 0.99772 | 0.96236 | 1.4769 |
 | la_chain | la_gain_cm095_db |  | 20.579 | 19.808 | 27.622 | 24.931 | 22.641 |
-| la_chain | la_f3_cm095_hz |  | 2.1352e+09 | 2.2244e+09 | 1.7515e+09 | 1.6848e+09 | 2.269e+09 |
+| la_chain | la_f3_cm095_hz |  | 1.4187e+09 | 1.4497e+09 | 1.0039e+09 | 9.7328e+08 | 1.4996e+09 |
 | la_chain | la_gain_cm095 |  | 10.689 | 9.7815 | 24.049 | 17.643 | 13.553 |
 | cml_buf | run | | ok | ok | ok | ok | ok |
 | cml_buf | buf_in_cm_v |  | 1.42 | 1.42 | 1.78 | 1.6 | 1.6 |
@@ -362,23 +383,23 @@ Made by `make crossed`, with rx_core extracted from `build/layout/rx_core.gds` (
 | cml_cmos | c2c_idd_a |  | 0.00078904 | 0.00075912 | 0.00058864 | 0.00056566 | 0.00074907 |
 | cml_cmos | c2c_idd_ma |  | 0.78904 | 0.75912 | 0.58864 | 0.56566 | 0.74907 |
 | bias_op | run | | ok | ok | ok | ok | ok |
-| bias_op | bias_nb_ua |  | 20.625 | 21.216 | 21.713 | 21.033 | 21.033 |
+| bias_op | bias_nb_ua |  | 19.978 | 20.622 | 21.32 | 20.591 | 20.591 |
 | bias_op | bias_core_ua |  | 32.721 | 31.553 | 22.626 | 22.276 | 29.817 |
 | bias_op | bias_nbg_ua |  | 32.687 | 31.429 | 22.528 | 22.226 | 29.751 |
 | bias_op | bias_startup_ua |  | 0.32211 | 0.42469 | 0.94607 | 0.54791 | 0.54792 |
 | bias_op | bias_kick_ua |  | 1.1157e-05 | 3.2606e-05 | 1.8778e-09 | 1.7364e-07 | 1.5882e-07 |
-| bias_op | bias_vg3_ua |  | 17.958 | 18.586 | 21.334 | 19.605 | 20.239 |
+| bias_op | bias_vg3_ua |  | 17.353 | 18.12 | 20.831 | 19.186 | 19.729 |
 | bias_op | bias_pb_ua |  | 20.145 | 20.202 | 20.217 | 20.139 | 20.139 |
-| bias_op | bias_pc_ua |  | 9.0336 | 9.7999 | 9.7972 | 9.4077 | 9.4077 |
-| bias_op | bias_cell_idd_ua |  | 206.87 | 205.93 | 183.91 | 178.72 | 201.96 |
+| bias_op | bias_pc_ua |  | 8.216 | 9.8592 | 10.039 | 9.4124 | 9.4124 |
+| bias_op | bias_cell_idd_ua |  | 203.74 | 204.08 | 182.7 | 177.26 | 200.42 |
 | bias_op | bias_la_tail_ma |  | 0.65147 | 0.60144 | 0.45344 | 0.4476 | 0.59841 |
 | bias_op | bias_buf_tail_ma |  | 1.1729 | 1.0823 | 0.81586 | 0.80569 | 1.0771 |
 | bias_op | bias_c2c_tail_ma |  | 0.65147 | 0.60144 | 0.45344 | 0.4476 | 0.59841 |
-| bias_op | bias_nb_v |  | 0.80984 | 0.77948 | 0.8106 | 0.81052 | 0.81052 |
+| bias_op | bias_nb_v |  | 1.0888 | 1.0456 | 1.0001 | 1.0374 | 1.0374 |
 | bias_op | bias_nbg_v |  | 0.76099 | 0.7177 | 0.75458 | 0.74068 | 0.76408 |
-| bias_op | bias_vg3_v |  | 1.1491 | 1.1264 | 1.3313 | 1.2917 | 1.1904 |
+| bias_op | bias_vg3_v |  | 1.1336 | 1.1145 | 1.3176 | 1.2795 | 1.1786 |
 | bias_op | bias_pb_v |  | 0.49141 | 0.51462 | 0.67276 | 0.5606 | 0.5606 |
-| bias_op | bias_pc_v |  | 0.34894 | 0.52669 | 0.81751 | 0.57793 | 0.57793 |
+| bias_op | bias_pc_v |  | 0.39003 | 0.52416 | 0.8098 | 0.57775 | 0.57775 |
 | bias_op | bias_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
 | bias_startup | run | | ok | ok | ok | ok | ok |
 | bias_startup | la_ref_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
@@ -401,47 +422,47 @@ Made by `make crossed`, with rx_core extracted from `build/layout/rx_core.gds` (
 | bias_startup | startup_100us_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
 | bias_startup | startup_ref_la_ma |  | 2.003 | 1.8755 | 1.4706 | 1.4148 | 1.8833 |
 | bias_startup | la_zero_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
-| bias_startup | startup_zero_la_ratio |  | 1 | 1 | 1 | 1 | 0.99999 |
-| bias_startup | startup_zero_s |  | 1.2721e-08 | 1.0531e-08 | 5.0293e-09 | 7.8432e-09 | 7.8314e-09 |
-| bias_startup | startup_zero_ns |  | 12.722 | 10.531 | 5.0293 | 7.8431 | 7.8314 |
+| bias_startup | startup_zero_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
+| bias_startup | startup_zero_s |  | 1.2719e-08 | 1.0531e-08 | 5.0293e-09 | 7.8432e-09 | 7.8314e-09 |
+| bias_startup | startup_zero_ns |  | 12.719 | 10.531 | 5.0293 | 7.8431 | 7.8314 |
 | ac | run | | ok | ok | ok | ok | ok |
-| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 78.713 | 77.813 | 91.056 | 87.092 | 81.58 |
-| ac | bw_mhz (bandwidth) | at least 350 MHz | 609.75 | 556.61 | 528.52 | 520.91 | 661.18 |
+| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 77.468 | 76.615 | 90.129 | 86.089 | 80.389 |
+| ac | bw_mhz (bandwidth) | at least 350 MHz | 542.03 | 512.58 | 411.42 | 413.23 | 573.28 |
 | ac | peaking_db (peaking) | at most 1.5 dB | 0 | 0 | 0 | 0 | 0 |
-| ac | f3db |  | 6.0975e+08 | 5.5661e+08 | 5.2852e+08 | 5.2091e+08 | 6.6118e+08 |
-| ac | zt_max |  | 78.713 | 77.813 | 91.056 | 87.092 | 81.58 |
+| ac | f3db |  | 5.4203e+08 | 5.1258e+08 | 4.1142e+08 | 4.1323e+08 | 5.7328e+08 |
+| ac | zt_max |  | 77.468 | 76.615 | 90.129 | 86.089 | 80.389 |
 | loop | run | | ok | ok | ok | ok | ok |
-| loop | pm_deg (loop_phase_margin) | at least 45 deg | 92.517 | 89.844 | 57.382 | 66.778 | 83.377 |
-| loop | gain_db |  | 6.6402 | 6.6913 | 10.709 | 9.2332 | 8.5377 |
-| loop | fu_diff |  | 5.5546e+08 | 5.1928e+08 | 1.6888e+09 | 8.9838e+08 | 8.9113e+08 |
-| loop | phase_diff |  | -76.886 | -71.365 | -94.038 | -82.466 | -83.39 |
-| loop | gain_cm_db |  | 9.8606 | 10.493 | 18.952 | 15.897 | 13.027 |
-| loop | fu_cm |  | 3.0906e+08 | 3.1039e+08 | 6.727e+08 | 4.8315e+08 | 4.4739e+08 |
-| loop | phase_cm |  | -87.483 | -90.156 | -122.62 | -113.22 | -96.623 |
-| loop | fu_diff_mhz |  | 555.47 | 519.28 | 1688.8 | 898.38 | 891.13 |
-| loop | fu_cm_mhz |  | 309.06 | 310.39 | 672.7 | 483.15 | 447.39 |
-| loop | pm_diff_deg |  | 103.11 | 108.64 | 85.962 | 97.534 | 96.61 |
-| loop | pm_cm_deg |  | 92.517 | 89.844 | 57.382 | 66.778 | 83.377 |
+| loop | pm_deg (loop_phase_margin) | at least 45 deg | 98.679 | 105.77 | 55.67 | 78.601 | 86.264 |
+| loop | gain_db |  | 5.6162 | 5.4651 | 8.9974 | 7.6389 | 7.0828 |
+| loop | fu_diff |  | 6.9691e+08 | 6.5914e+08 | 2.285e+09 | 1.2979e+09 | 1.2309e+09 |
+| loop | phase_diff |  | -81.321 | -74.233 | -124.33 | -101.4 | -93.736 |
+| loop | gain_cm_db |  | 9.7832 | 9.3842 | 17.127 | 14.653 | 12.449 |
+| loop | fu_cm |  | 1.9772e+08 | 1.9468e+08 | 5.2133e+08 | 3.6463e+08 | 3.4203e+08 |
+| loop | phase_cm |  | -59.776 | -60.425 | -95.396 | -85.664 | -72.726 |
+| loop | fu_diff_mhz |  | 696.91 | 659.14 | 2285 | 1297.9 | 1230.9 |
+| loop | fu_cm_mhz |  | 197.72 | 194.68 | 521.33 | 364.63 | 342.03 |
+| loop | pm_diff_deg |  | 98.679 | 105.77 | 55.67 | 78.601 | 86.264 |
+| loop | pm_cm_deg |  | 120.22 | 119.58 | 84.604 | 94.336 | 107.27 |
 | startup | run | | ok | ok | ok | ok | ok |
-| startup | memory_mv (startup_latch) | at most 2 mV | 0.02 | 0.01 | 0.01 | 0.02 | 0.01 |
-| startup | step_ratio (startup_stick) | at least 0.8 | 0.99122 | 0.96917 | 0.98096 | 0.99641 | 0.9601 |
-| startup | worst_tia_step |  | 0.99902 | 0.99972 | 1.0028 | 0.99641 | 1.0001 |
-| startup | worst_chain_step |  | 0.99122 | 0.96917 | 0.98096 | 1.0562 | 0.9601 |
-| startup | chain_current_ratio |  | 0.99992 | 0.99999 | 0.9989 | 0.99821 | 0.99998 |
-| startup | b_active_op_v |  | 1.1471 | 1.0707 | 1.2192 | 1.2525 | 1.1393 |
-| startup | b_replica_op_v |  | 1.1471 | 1.0707 | 1.2192 | 1.2525 | 1.1393 |
-| startup | tia_ac |  | 1075.4 | 1072.9 | 1353.6 | 1379.8 | 1030.3 |
-| startup | chain_ac |  | 8632.6 | 7775.2 | 35699 | 22616 | 12003 |
-| startup | run_aa |  | 1.1543 | 1.1454 | 1.2454 | 1.1346 | 1.2742 |
-| startup | run_ar |  | 1.1543 | 1.1454 | 1.2454 | 1.1346 | 1.2742 |
-| startup | run_ba |  | 1.1471 | 1.0707 | 1.2192 | 1.2525 | 1.1393 |
-| startup | run_br |  | 1.1471 | 1.0707 | 1.2192 | 1.2525 | 1.1393 |
-| startup | run_outa |  | 1.2566 to 1.2567 | 1.2434 | 1.5124 | 1.3217 | 1.454 |
-| startup | run_outr |  | 1.2566 to 1.2567 | 1.2434 | 1.5124 | 1.3217 | 1.454 |
-| startup | before_tia |  | 1.7046e-07 to 1.4138e-06 | -9.9395e-07 to 4.798e-07 | -4.4367e-06 to 7.6496e-06 | -8.2617e-07 to 4.8772e-06 | -2.1211e-07 to 1.6907e-06 |
-| startup | after_tia |  | 0.010745 | 0.010727 | 0.013575 to 0.013621 | 0.013753 to 0.013754 | 0.010305 |
-| startup | before_chain |  | 6.8888e-05 to 6.8889e-05 | 0.00026529 | -0.00026089 to -0.00025414 | -0.0016041 to -0.0015832 | 0.00040378 to 0.00040384 |
-| startup | after_chain |  | 0.0086257 | 0.0078008 | 0.034764 to 0.034765 | 0.022304 to 0.022305 | 0.011928 |
-| startup | chain_ramp |  | 0.0040108 to 0.0040116 | 0.0037974 to 0.0037977 | 0.0029708 to 0.0029752 | 0.0028488 to 0.0028539 | 0.0038068 to 0.0038077 |
+| startup | memory_mv (startup_latch) | at most 2 mV | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 |
+| startup | step_ratio (startup_stick) | at least 0.8 | 0.99491 | 1.0007 | 0.94424 | 0.988 | 1.0048 |
+| startup | worst_tia_step |  | 0.99491 | 1.0007 | 1.0052 | 0.988 | 1.0048 |
+| startup | worst_chain_step |  | 1.005 | 1.0721 | 0.94424 | 1.0575 | 1.086 |
+| startup | chain_current_ratio |  | 1 | 1 | 0.99999 | 0.99896 | 0.99998 |
+| startup | b_active_op_v |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
+| startup | b_replica_op_v |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
+| startup | tia_ac |  | 934.7 | 935.2 | 1207.6 | 1223 | 899.56 |
+| startup | chain_ac |  | 7538.6 | 6816.1 | 32208 | 20239 | 10532 |
+| startup | run_aa |  | 1.0871 | 1.0491 | 1.1618 | 1.0665 | 1.199 |
+| startup | run_ar |  | 1.0871 | 1.0491 | 1.1618 | 1.0665 | 1.199 |
+| startup | run_ba |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
+| startup | run_br |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
+| startup | run_outa |  | 1.3901 to 1.3902 | 1.3826 | 1.6579 | 1.4568 | 1.5752 |
+| startup | run_outr |  | 1.3901 to 1.3902 | 1.3826 | 1.6579 | 1.4568 | 1.5752 |
+| startup | before_tia |  | -1.3822e-07 to 2.3753e-06 | 2.1958e-07 to 5.8141e-07 | -2.5105e-09 to 8.8499e-06 | -1.0444e-06 to 1.2459e-05 | -4.1889e-08 to 2.1064e-06 |
+| startup | after_tia |  | 0.0093019 | 0.0093588 to 0.009359 | 0.01214 to 0.012198 | 0.012096 to 0.012106 | 0.00904 to 0.0090407 |
+| startup | before_chain |  | -2.1029e-05 to -2.1028e-05 | -0.0005363 to -0.00053626 | 0.001426 to 0.0014768 | -0.00079439 to -0.00079336 | -0.00094506 to -0.00094372 |
+| startup | after_chain |  | 0.0075549 | 0.0067714 | 0.031882 to 0.031889 | 0.020609 | 0.010494 |
+| startup | chain_ramp |  | 0.0040217 to 0.0040223 | 0.0038074 to 0.0038075 | 0.002982 to 0.0029916 | 0.0028583 to 0.0028651 | 0.0038146 to 0.0038151 |
 
 No failures.

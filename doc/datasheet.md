@@ -110,4 +110,4 @@ The dotted curve is the previous input stage at tt (`doc/datasheet/noise_previou
 - Trim yield: 99.36 to 99.98 % against 99.99 %. The offset spread (3.91 uA sigma over trim_dc's samples, 4.7 to 6.8 uA from the blocks) leaves the +16.75 uA end of the usable range too close, whatever the vote count.
 - Offset spread and drift: above the plan's 3 uA budget, and the drift rose from 1.04 to 1.38 uA. No row limits the spread, and the residual and drift rows are met in every sample.
 - The core's own loop row is met on the extracted core at every corner but counted by signoff as met on the schematic, because its bias and load have no layout. It stands in `signoff/pending` as a tool item.
-- Not run: antenna and density checks of the core (signoff runs neither), the foundry's MIM placement rule over the DAC (the older KLayout deck's capm.10, not in the deck that signoff runs), a noisy transient, the flow's `make lvs` (it fails as installed), mismatch of the extracted core beyond trim_dc, trim_drift and the model's drift samples, and the crossed corners on the resized input stage.
+- Not run: antenna and density checks of the core (signoff runs neither), the foundry's MIM placement rule over the DAC (the older KLayout deck's capm.10, not in the deck that signoff runs), a noisy transient, the flow's `make lvs` (it fails as installed), mismatch of the extracted core beyond trim_dc, trim_drift and the model's drift samples, and the crossed corners on the schematic of the resized input stage (`make crossed` on the extracted core meets every row at every crossing).
