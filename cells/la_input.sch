@@ -76,12 +76,12 @@ N 1300 -30 1300 -50 {lab=inn}
 C {devices/lab_pin.sym} 1300 -50 0 1 {name=l_C2t sig_type=std_logic lab=inn}
 N 1300 30 1300 50 {lab=inp}
 C {devices/lab_pin.sym} 1300 50 0 1 {name=l_C2b sig_type=std_logic lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 N 1100 270 1100 250 {lab=outp}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l_C3t sig_type=std_logic lab=outp}
 N 1100 330 1100 350 {lab=outn}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l_C3b sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 N 1300 270 1300 250 {lab=outn}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l_C4t sig_type=std_logic lab=outn}
 N 1300 330 1300 350 {lab=outp}

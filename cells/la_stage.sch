@@ -26,7 +26,7 @@ N 400 30 400 50 {lab=outp}
 C {devices/lab_pin.sym} 400 50 0 1 {name=l12 sig_type=std_logic lab=outp}
 N 380 0 340 0 {lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.2 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 20 270 60 270 {lab=outn}
 C {devices/lab_pin.sym} 60 270 0 1 {name=l17 sig_type=std_logic lab=outn}
 N -20 300 -60 300 {lab=inp}
@@ -35,8 +35,8 @@ N 20 330 60 330 {lab=tail}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l21 sig_type=std_logic lab=tail}
 N 20 300 60 300 {lab=vss}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {lvt at the same current density as the bias cell core. Low V_GS keeps the tail saturated at 0.95 V input} 70 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt at about the current density of the bias cell core. Low V_GS keeps the tail saturated at 0.95 V input. W=30 L=0.2 halves the offset of the second stage against W=20 L=0.15 and keeps the stage's pole at 2.6 GHz (tt)} 70 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.2 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 420 270 460 270 {lab=outp}
 C {devices/lab_pin.sym} 460 270 0 1 {name=l27 sig_type=std_logic lab=outp}
 N 380 300 340 300 {lab=inn}

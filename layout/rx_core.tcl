@@ -105,14 +105,17 @@ proc tia::rx_core {} {
     stack [x $head] $s_y
 
     # BIASES ACROSS THE CENTRE AND UP TO THE TOP EDGE
-    set top [expr {$vdd_top + 1.0}]
+    # The risers clear the pair's degeneration row and pass outside the halves' a and b wiring, which
+    # they would load by 0.05 to 0.1 fF a crossing.
+    set top [expr {[dict get $pair top] + 0.3}]
+    set x_bias 18.0
     set vg3_y [dict get $half vg3]
     set nb_y [dict get $half nb]
     segment metal3 0.4 -$edge $vg3_y $edge $vg3_y
-    via3 3.0 $vg3_y
-    segment metal4 0.4 3.0 $vg3_y 3.0 $top
-    via3 -3.0 $nb_y
-    segment metal4 0.4 -3.0 $nb_y -3.0 $top
+    via3 $x_bias $vg3_y
+    segment metal4 0.4 $x_bias $vg3_y $x_bias $top
+    via3 -$x_bias $nb_y
+    segment metal4 0.4 -$x_bias $nb_y -$x_bias $top
 
     # INPUTS TO THE DAC
     # Each input runs along the channel above the DAC to the DAC's pin at its top corner.
@@ -186,7 +189,8 @@ proc tia::rx_core {} {
     lassign [label_rect $labels vdd $y_dac] -> -> dac_vdd_bottom -> dac_vdd_top
     set vss_edge [expr {$x_vss + $strap / 2.0}]
     rect metal1 -$vss_edge $vss_bottom $vss_edge $vss_top
-    rect metal2 -$vdd_edge $vdd_bottom $vdd_edge $vdd_top
+    rect metal2 -$vdd_edge $vdd_bottom -$edge $vdd_top    ;# the pair draws its own, narrower
+    rect metal2 $edge $vdd_bottom $vdd_edge $vdd_top
     foreach side {-1 1} {
         set xs [expr {$side * $x_vss}]
         set xd [expr {$side * $x_vdd}]
@@ -226,11 +230,11 @@ proc tia::rx_core {} {
     foreach name {sign m5 m4 m3 m2 m1 m0 half} {
         pin $name {*}[label_rect $labels $name $y_dac]
     }
-    pin nb metal4 -3.2 [expr {$top - 0.4}] -2.8 $top
+    pin nb metal4 [expr {-$x_bias - 0.2}] [expr {$top - 0.4}] [expr {0.2 - $x_bias}] $top
     foreach name {pb pc} {
         pin $name {*}[label_rect $labels $name $y_dac]
     }
-    pin vg3 metal4 2.8 [expr {$top - 0.4}] 3.2 $top
+    pin vg3 metal4 [expr {$x_bias - 0.2}] [expr {$top - 0.4}] [expr {$x_bias + 0.2}] $top
     pin vdd metal2 -$vdd_edge $vdd_bottom [expr {2.0 - $vdd_edge}] $vdd_top
     pin vss metal1 -$vss_edge $vss_bottom [expr {2.0 - $vss_edge}] $vss_top
 

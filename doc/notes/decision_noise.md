@@ -36,7 +36,9 @@ Two things stand out:
 | M_F pair | W=4, 10 uA each | W=10, 25 uA each | gm_F R_D3 near A/4 again, so the differential loop gain stays near its old value |
 | MT | one diode (20 uA) | 2.5 diodes (50 uA) | M_F's current |
 | MS sinks and every nb device | W=120 (sink), W=6 (diode) | W=40, W=2 | the same 0.43 mA at 0.5 V of overdrive, which halves gm and the sink's white noise |
-| la_input | no filter | MIM pairs across its inputs (2 x 2.5 x 2.5 um) and outputs (2 x 3.2 x 3.2 um) | the TIA output pole with R_D1, and a third pole with R_L |
+| la_input | no filter | MIM pairs across its inputs (2 x 2.5 x 2.5 um) and outputs (2 x 2.8 x 2.8 um) | the TIA output pole with R_D1, and a third pole with R_L |
+| M_F tails | one tail | two tails of 25 uA joined by R_F (8 kohm) and C_F (2 x 5 x 5 um) | the pair's gm falls by three at DC and is whole from about 0.6 GHz |
+| la_stage pair | W=20 L=0.15 | W=30 L=0.2 | half the second stage's offset; the stage's pole stays at 2.6 GHz (tt) |
 
 The total sink current is unchanged. M1's share of it fell from 0.3 to 0.2 mA, so the TIA output sits higher (1.25 V at ss_cold against 0.95 V needed by la_input). The input node sits at 0.48 V at tt and 0.42 V at ss_cold, which leaves the sink saturated at 0.5 V of overdrive. The supply power at tt stayed near 8.7 mW.
 
@@ -67,7 +69,8 @@ Each step was run on the schematic with the ac, loop and decision-noise decks at
 | as landed | 2.47 / 2.61 | 582 / 512 | 68 deg | 3.49 (12) | |
 | 1: M3 W=80 L=0.15, R_D3 halved, la_input filter, sinks at 0.5 V | 0.85 / 0.89 | 450 / 371 | 39.7 deg (ss_cold) | | loop row fails; bandwidth at ss_hot under 403 MHz |
 | 2: as 1 with M_F for A/4, R_D3 at 1.6 kohm | 0.79 / 0.83 | 484 / 407 | 91 deg | 7.1 (12) | offset spread more than doubled, rejected |
-| 3: as 2 with R_D3 at 2.6 kohm over 32 um2 (landed) | 0.90 / 0.94 | 485 / 403 | 77 deg | 5.53 (30) | landed; 0.97 / 1.01 uA extracted |
+| 3: as 2 with R_D3 at 2.6 kohm over 32 um2 | 0.90 / 0.94 | 485 / 403 | 77 deg | 5.53 (30) | 0.97 / 1.01 uA extracted; offset too large for the trim range |
+| 4: as 3 with the pair degenerated at DC, la_stage W=30 L=0.2, filter retuned (landed) | 0.78 / 0.85 | 479 / 406 | 69 deg | 4.04 (60) | landed |
 
 Other steps that were run and not kept:
 

@@ -10,7 +10,7 @@ The scripts are sourced into one Magic session. A first draft of dac.tcl defined
 
 ## A planted slip that LVS already sees
 
-The layout fault was first drawn as the replica's R_D1 2 um short (19.5 um instead of 21.5 um). LVS compares resistor lengths within 1%, so it refused the layout and no row was reached. The planted slip is now 0.2 um (0.9%), which LVS accepts. In the current floor plan it moves the threshold at thr_code +30 from 14.97 to 17.11 uA at tt (17.8 uA in the first one).
+The layout fault was first drawn as the replica's R_D1 2 um short (19.5 um instead of 21.5 um). LVS compares resistor lengths within 1%, so it refused the layout and no row was reached. The planted slip is now 0.2 um (0.9%), which LVS accepts. With the split tails it moves the threshold at thr_code +30 from 15.00 to 16.96 uA at tt (17.11 uA with the single tail, 17.8 uA in the first floor plan).
 
 ## Replica input capacitance
 
@@ -49,7 +49,7 @@ With the generator's full metal 1 on every strip, the 16 strips of M3 put 13.5 f
 
 ## Wiring and the local loop
 
-The local loop loses much of its margin to wiring. We ran the loop deck at ss_cold on the extracted netlist with groups of Magic's capacitors deleted.
+The local loop loses much of its margin to wiring. We ran the loop deck at ss_cold on the extracted netlist of the single-tail pair with groups of Magic's capacitors deleted.
 
 | Loop deck at ss_cold | Phase margin (deg) |
 |---|---|
@@ -64,29 +64,50 @@ The local loop loses much of its margin to wiring. We ran the loop deck at ss_co
 
 Most of the cost is coupling that the devices themselves bring (M3's strips, node a beside the tail in the 10 um M_F, the b wires across the pair), not track length. Node a fell from 26.5 to 15.4 fF between the first floor plan and this one, yet the margin moved by only 0.2 deg. We also drew MFA and MFR as two 5 um fingers, which LVS merges and which halves their drain area on node a. The margin stayed at 67.1 deg, and the extracted pair no longer simulated the schematic's single finger (the loop gain moved from 7.65 to 7.77 dB), so we kept one finger.
 
+## Split tails and the degeneration row
+
+The pair now has two tails, MTA and MTR (2.5/2.5 each), with R_F (1 by 25 um) and two 5 by 5 um MIM units between their drains ta and tr. The tails are one two-finger device lying on its side in the old tail's place, with vss on the shared middle strip, tr on the top strip and ta on the bottom one, so that they are mirror images about the source. Each drain strip runs on metal 2 to the source strip of its M_F. R_F and C_F did not fit in the pair's column, so they lie in a row above the vdd rail. R_F runs straight across the centre line with tr at its left end and ta at its right, and the MIM units stand above it side by side, CFR left and CFA right. Metal 4 risers at x = -2.35 and +2.35 um carry tr and ta up to the row. Each lands on the top-plate contact of the unit above it and feeds R_F through a metal 2 spur. Each bottom plate has a short metal 3 tab at its inner corner, and metal 4 links it to the riser on the far side, the two links at different heights. The row adds 7.5 um to the core's height.
+
+The units are painted like the replica's, with one small top-plate contact each. They stand over nothing but their own plates, so the older KLayout deck's capm.10 (a MIM straddling poly, li or metal 1) finds nothing there. Magic's capm.11 asks for 1.34 um from a MIM to unrelated metal 3, which sets the gap between R_F's spurs and the units. The older KLayout deck reports its m3.3ab at zero distance where a tab leaves a bottom plate, as it does at the replica's vdd ties. That rule is meant for the space between a wide plate and another wire, and neither deck that signoff runs reports it.
+
+These steps kept the capacitance on nodes a and b at or below that of the single-tail pair.
+
+- The nb and vg3 risers stood at x = -3 and +3 um, where the MIM units now are. At x = 6.5 um they crossed the halves' a and b tracks, which added about 0.1 fF to each of those nodes, and at 12 um they still added 0.05 fF to node a beside the end of R_D3. They now rise at x = 18 um, clear of the halves' a and b wiring and of R_F.
+- With the tails' bottom level with those of MFR and MFA, as the old tail's was, ta carried 10.45 fF and tr 9.56 fF. The nb wire and the source connection lay beside ta only. Centred on the b tracks, with gate bars on both sides and both risers leaving from the same height, the tails gave 9.44 and 9.22 fF.
+- Centred on the b tracks, the tails put ba at 6.72 fF and br at 6.61 fF, because the ba wire runs over the upper gate for its whole length. One micrometre lower, both read 6.66 fF.
+- The ba wire to MFA's top gate runs 0.24 um below the vdd rail, which gave 0.34 fF between ba and vdd. The rail is 0.6 um tall across the pair instead of 1.0 um, which leaves 0.17 fF there, and ba fell by 0.14 fF.
+- We tried R_F 1.06 um lower, with its ring on the rings of MFR and MFA. The rings' contacts collided, the spurs came within 0.12 um of the rail, and ta and tr gained 0.9 fF, so R_F stays 0.3 um above the rail.
+
 ## Results
 
-Both DRC decks report zero errors and LVS matches. The table gives the sum of Magic's capacitors on each net.
+Both DRC decks report zero errors and LVS matches. The core measures 126.9 by 151.9 um (19,275 um2), against 126.9 by 144.4 um (18,322 um2) with the single tail. The table gives the sum of Magic's capacitors on each net.
 
-| Net | Old floor plan (fF) | Now (fF) |
+| Net | Single tail (fF) | Split tails (fF) |
 |---|---|---|
-| ina, inr | 51.6, 53.0 | 42.4, 43.9 |
-| outa, outr | 10.11, 10.11 | 5.94, 5.94 |
-| aa, ar | 6.78, 6.77 | 15.44, 15.46 |
-| ba, br | 6.03, 6.27 | 6.66, 6.88 |
-| ga, gr | 2.86, 2.86 | 2.83, 2.83 |
+| ina, inr | 42.4, 43.9 | 42.38, 43.87 |
+| outa, outr | 5.94, 5.94 | 5.93, 5.93 |
+| aa, ar | 15.44, 15.46 | 15.42, 15.45 |
+| ba, br | 6.66, 6.88 | 6.52, 6.65 |
+| ga, gr | 2.83, 2.83 | 2.83, 2.83 |
+| tail | 7.09 | |
+| ta, tr | | 9.51, 9.30 |
 
-The replica input is still 1.5 fF heavier than the active one, from the MIM's contacts and joints.
+The replica input is still 1.5 fF heavier than the active one, from the MIM's contacts and joints. C_F's own 108 fF is in the model and not in the table.
 
 | Bench on the extracted core | Corner | Extracted | Schematic |
 |---|---|---|---|
-| ac, transimpedance (dBohm) | tt | 83.59 | 83.57 |
-| ac, bandwidth (MHz) | tt | 488.5 | 484.7 |
+| ac, transimpedance (dBohm) | tt | 87.05 | 87.03 |
+| ac, bandwidth (MHz) | tt | 482.7 | 479.4 |
 | ac, peaking (dB) | tt | 0 | 0 |
-| noise, input-referred (uA rms) | tt | 0.309 | 0.307 |
-| loop, phase margin (deg) | ss_cold | 67.5 | 84.9 |
-| loop, phase margin (deg) | ff_cold | 58.6 | 76.6 |
-| threshold_code_30 (uA) | tt | 14.97 | |
-| threshold_code_30 with the R_D1 slip (uA) | tt | 17.11 | |
+| ac, transimpedance (dBohm) | ss_hot | 85.88 | 85.87 |
+| ac, bandwidth (MHz) | ss_hot | 411.8 | 406.2 |
+| ac, peaking (dB) | ss_hot | 0 | 0 |
+| loop, phase margin (deg) | ss_cold | 60.2 | 72.7 |
+| loop, phase margin (deg) | ff_cold | 54.7 | 68.6 |
+| loop, phase margin (deg) | tt | 71.0 | |
+| loop, phase margin (deg) | ss_hot | 75.0 | |
+| loop, phase margin (deg) | ff_hot | 84.3 | |
+| threshold_code_30 (uA) | tt | 15.00 | |
+| threshold_code_30 with the R_D1 slip (uA) | tt | 16.96 | |
 
-The schematic column runs the same decks with rx_core from its schematic. The other corners of these benches were not run.
+The schematic column runs the same decks with rx_core from its schematic. The drawn core now loses 12.5 deg of loop margin at ss_cold and 13.9 deg at ff_cold, against 17.4 and 18.0 deg with the single tail (67.5 against 84.9 deg, 58.6 against 76.6 deg). The noise bench and the other corners of the ac bench were not run on this layout.
