@@ -65,7 +65,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - S1
      - The search takes one dout sample a bit. With 0.65 uA rms of input noise and +0.4 uA of offset, the first trial reads low in about 16 % of searches and the residual becomes 0.9 uA. No bench has noise.
      - high
-     - Each bit is decided by majority over VOTES synchronised samples (2047 in production from C7, 511 from D1, one in the transistor benches, whose transients are noiseless).
+     - Each bit is decided by majority over VOTES synchronised samples (2047 in production from C7, 255 from D1, one in the transistor benches, whose transients are noiseless).
      - ``tests/test_search.py`` (seeded noisy comparator), ``tests/test_cosim.py`` (VOTES of 1, 3 and 5, a wide count, and the production build's first decision); the logic bench's noisy cases against the model
    * - S2
      - A constant-gm cell that never starts leaves the LA dead, yet startup_latch and startup_stick read only TIA nodes and pass.
@@ -125,32 +125,32 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C7
      - The noise row stops at 350 MHz, but the comparator sees the whole chain. The input-referred density rises with frequency across the photodiode's 2.15 pF, and the whole-band noise is 2.6 uA rms at tt on the transistors (a .noise run of the whole macro to 30 GHz). With 255 votes a bit, the model's trim yield is 97.0 % at tt and 95.5 % at ff_hot, and its sensitivity at BER 1e-12 is 37 uA pp.
      - high
-     - trim_ctrl's default vote count was raised to 2047, which gave a trim yield of 99.999 % at tt in the model (511 since the quieter input stage of D1). The sensitivity stretch row stays unmet, because a band limit alone reaches only about 16 uA pp while the bandwidth row holds.
+     - trim_ctrl's default vote count was raised to 2047, which gave a trim yield of 99.999 % at tt in the model (255 since the quieter input stage of D1). The sensitivity stretch row stays unmet, because a band limit alone reaches only about 16 uA pp while the bandwidth row holds.
      - ``model`` (trim_yield, sensitivity, decision noise at every corner); the logic bench's noisy cases against the model's exact search statistics; ``doc/notes/decision_noise.md``
    * - D1
      - With the plan's first noise targets (14 pA/rtHz white, 75 pA/rtHz rising at 1 GHz) and three RC poles near 570 MHz, the integral gives 0.77 to 1.55 uA over the corners, 13 to 25 uA pp. The rising term grows with the cube of the band, so the R and C spread costs 4.5 times its power from ss_hot to ff_cold.
      - high
-     - The targets are taken from the integral at each corner. A decision_noise row (whole chain, 1 kHz to 10 GHz) is printed at every corner and judged at tt, and the model prints the sensitivity at every corner. The redesign (M3 in moderate inversion at twice the current, M_F for the new loop, sinks at 0.5 V overdrive, la_input filter) took the decision noise from 2.60 to 0.97 uA at tt and the model's sensitivity from 36.9 to 16.2 uA pp. The 0.60 uA row and the 12 uA pp stretch are missed after three recorded attempts and stay pending.
+     - The targets are taken from the integral at each corner. A decision_noise row (whole chain, 1 kHz to 10 GHz) is printed at every corner and judged at tt, and the model prints the sensitivity at every corner. The redesign (M3 in moderate inversion at twice the current, M_F for the new loop and degenerated at DC, sinks at 0.5 V overdrive, la_input filter, larger second LA stages) took the decision noise from 2.60 to 0.84 uA at tt and the model's sensitivity from 36.9 to 14.3 uA pp. The 0.60 uA row and the 12 uA pp stretch are missed after four recorded attempts and stay pending.
      - ``decision_noise`` and ``decision_noise_corners``; the model's ``sensitivity`` and ``sensitivity_corners``; ``make noise-sources``; ``doc/notes/decision_noise.md``
    * - D2
      - "Every other pole at least 2.5 GHz" needs an input resistance of 10 ohm. With 50 to 100 ohm the input network alone is a 0.6 to 1.0 GHz pole, and with the planned filter the chain reads 346 to 441 MHz at ss_hot.
      - high
      - The input network is one of the shaping poles at its own value at each corner. The filter in la_input was sized by a sweep at tt and ss_hot for 403 MHz at ss_hot, 15 % over the row. The model's TIA fit carries the input pole and the loop's pair at each corner, and la_input takes two poles.
-     - ``bandwidth`` at every corner on the extracted core (409 MHz at ss_hot); ``model_bandwidth``; ``doc/notes/model_block_load.md``
+     - ``bandwidth`` at every corner on the extracted core (412 MHz at ss_hot); ``model_bandwidth``; ``doc/notes/model_block_load.md``
    * - D3
      - Twice the current in M1 puts the TIA output at 0.82 V at ss_cold against the 0.95 V that la_input needs, and twice the sink current raises the sinks' white noise above the whole 14 pA/rtHz target.
      - high
-     - The sink current is unchanged (0.43 mA). M3 takes 0.2 mA of it in moderate inversion, M1 drops to 0.2 mA, so the TIA output rises (1.25 V at ss_cold). The sinks run at 0.5 V of overdrive, which halves their gm. The added input capacitance (M3's source) is counted in the noise runs. The white floor fell from 18.4 to 16.1 pA/rtHz.
+     - The sink current is unchanged (0.43 mA). M3 takes 0.2 mA of it in moderate inversion, M1 drops to 0.2 mA, so the TIA output rises (1.25 V at ss_cold). The sinks run at 0.5 V of overdrive, which halves their gm. The added input capacitance (M3's source) is counted in the noise runs. The white floor fell from 18.4 to 14.8 pA/rtHz.
      - ``decision_noise``; ``transimpedance`` and ``bandwidth`` at ss_cold; ``startup``; the noise source tables in ``doc/notes/decision_noise.md``
    * - D4
      - With the measured 1.04 uA of drift and 0.25 uA of residual, the threshold error is 1.29 uA, not 0.5, and the sensitivity at 0.70 uA of noise is 13.6 uA pp.
      - medium
-     - The model counts the residual after trim and the drift from a 27 C trim, taken from ten seeded mismatch samples of the macro in its own bench at each corner. A short transient at every corner decodes 12 uA pp with thr_code +12 over the code trimmed at 27 C. The drift was not reduced: it rose to 1.38 uA with the offset spread.
+     - The model counts the residual after trim and the drift from a 27 C trim, taken from ten seeded mismatch samples of the macro in its own bench at each corner. A short transient at every corner decodes 12 uA pp with thr_code +12 over the code trimmed at 27 C. The drift went from 1.04 to 1.13 uA at worst in trim_drift, and the model's samples read 0.77 to 0.90 uA.
      - the model's ``sensitivity`` and its printed drift; ``decode_12uapp`` and ``eye_12uapp``; ``trim_drift``
    * - D5
      - receive took 737 s a corner against 480 s, and the 2047-vote search is 287 us, which no transistor bench can run.
      - medium
-     - receive runs one vote a bit with a 50 ps step and shorter phases (about 65 s a corner), and the 12 uA pp bench holds the code on pins (about 35 s a corner). The cosim tests run long searches in a test build with fewer votes. The production count follows the model: 511 votes bring every corner within 0.01 % of a noiseless search, and the DAC's range caps the yield below 99.99 %.
+     - receive runs one vote a bit with a 50 ps step and shorter phases (about 65 s a corner), and the 12 uA pp bench holds the code on pins (about 35 s a corner). The cosim tests run long searches in a test build with fewer votes. The production count follows the model: 255 votes give 99.994 % or more at every corner, where 127 do not.
      - CI time in each closing note; ``doc/notes/receive_cpu.md``; ``python3 -m sylrx.model votes``
    * - E1
      - The extracted replica input carried 111 fF more than the active one, almost all to vdd, from Magic's extraction of the MIM generator's full-plate top contact under metal 4.
@@ -158,10 +158,10 @@ The plan was reviewed before design work by readers who had only the requirement
      - The MIM units are painted with small top-plate contacts at their inner corners and the vdd ties kept clear of the joints. ina and inr now differ by 1.5 fF.
      - extraction of rx_core, read net by net (``doc/notes/layout.md``); no automated check compares the two inputs
    * - E2
-     - The smaller R_D3 that lowers M3's noise divides every gate offset of the loop by less, and the M_F pair's larger current adds its own. The offset before trim rose from 3.44 to 3.91 uA sigma over trim_dc's extracted samples, and to 4.7 to 6.8 uA in the model's block samples, so the trim yield falls to 99.36 to 99.98 %.
+     - The smaller R_D3 that lowers M3's noise divides the loop's gate offsets by less, and the cross-coupled pair turns any offset on node b into current at node a of the other half. With the new sizes alone the spread before trim rose from 3.44 to 5.5 uA sigma (schematic, 30 samples), and the model's trim yield fell to 99.36 % at ff_cold.
      - medium
-     - Not fixed. Larger M1, M5 and M_F brought the schematic spread from 5.5 to 4.6 uA but left 60 deg of loop margin at ss_cold on the schematic, which the drawn core would not hold. The miss is in the pending list.
-     - ``trim_dc`` offset_untrimmed; the model's ``trim_yield``; ``doc/notes/decision_noise.md``
+     - The pair's tails are split and joined by R_F with C_F across it, so the pair keeps a third of its gm at DC and all of it from about 0.6 GHz, and the second LA stages have twice the pair area. The spread is 4.17 uA over trim_dc's extracted samples, above the plan's 3 uA, and the model's trim yield is 99.994 % or more at every corner.
+     - ``trim_dc`` offset_untrimmed; the model's ``trim_yield`` and ``python3 -m sylrx.model votes``; ``doc/notes/decision_noise.md``, ``doc/notes/offset_spread.md``
    * - E3
      - The replica's MIM follows the kit's capacitor corners (2.19 pF at tt, 2.47 pF with high C, 1.93 pF with low C) while the photodiode does not, so the two inputs differ by up to 0.3 pF at the ss and ff corners.
      - low
@@ -170,8 +170,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - E4
      - The replica's MIM lies over DAC poly and metal 1 edges. The kit's older KLayout deck has a rule (capm.10, off by default) against a MIM straddling nwell, diffusion, poly, li or metal 1. The deck that signoff runs has no such rule.
      - low
-     - Not checked against the foundry's rule set, which is not on this machine. Listed as an open point of the layout.
-     - none
+     - Not checked against the foundry's rule set, which is not on this machine. The pair's new MIMs were placed over nothing but their own plates, and the older deck with its front-end rules on flags nothing at them. It still flags the replica's MIM over the DAC.
+     - the older KLayout deck, run by hand on the drawn core; no check in CI
    * - F4
      - A logic slip that drops the -64 to -63 clamp of the search result sends c = -64 into the adder, which shows on code_out and the DAC pins only while thr_code is above 0.
      - medium

@@ -3,7 +3,7 @@
 `timescale 1ns / 100ps
 
 module trim_ctrl #(
-    parameter int unsigned VOTES = 511  // dout samples a trial, odd
+    parameter int unsigned VOTES = 255  // dout samples a trial, odd
 ) (
     input  logic              clk,
     input  logic              rst_n,

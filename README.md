@@ -12,9 +12,9 @@ sylrx is a DC-coupled 500 Mb/s optical receiver hard macro for SKY130 1.8 V devi
           constant-gm cell on res_high_po for the LA and CML tails
 ```
 
-The core (both TIA halves, the cross-coupled pair, the trim DAC and the replica's MIM) is drawn in Magic by `layout/rx_core.tcl`. The halves are mirror images about the centre line with the pair on it, and the 63 DAC units and the half unit form one common-centroid array under a ring of dummies, with the MIM above it. The core measures 126.9 by 144.4 um (18,322 um2).
+The core (both TIA halves, the cross-coupled pair, the trim DAC and the replica's MIM) is drawn in Magic by `layout/rx_core.tcl`. The halves are mirror images about the centre line with the pair on it, and the 63 DAC units and the half unit form one common-centroid array under a ring of dummies, with the MIM above it. The core measures 126.9 by 151.9 um (19,275 um2).
 
-The input stage is sized for the noise at the decision. M3, the common-gate device at the input of the local loop, runs at 0.2 mA in moderate inversion, and la_input carries two MIM pairs that set the TIA output pole and a third pole, so the chain rolls off steeply above its band. `doc/notes/decision_noise.md` gives each device's share of the noise before and after.
+The input stage is sized for the noise at the decision. M3, the common-gate device at the input of the local loop, runs at 0.2 mA in moderate inversion, and la_input carries two MIM pairs that set the TIA output pole and a third pole, so the chain rolls off steeply above its band. The cross-coupled pair's tails are split and joined by a resistor with a MIM across it, so the pair keeps its gm at the loop's crossover but only a third of it at DC, where it would turn offsets into current. `doc/notes/decision_noise.md` gives each device's share of the noise before and after.
 
 ![rx_core layout](doc/datasheet/layout.png)
 
@@ -24,37 +24,37 @@ The figures below come from `signoff run signoff/sylrx.toml` on this design, whi
 
 | Row (limit) | Bench | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, dBohm (>= 74) | ac | extracted | 83.6 | 83.7 | 83.2 | 84.4 | 81.4 |
-| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | extracted | 488 | 429 | 409 | 596 | 522 |
-| Peaking, dB (<= 1.5) | ac | extracted | 0.00 | 0.13 | 0.00 | 0.00 | 0.00 |
-| Input noise to 350 MHz, uA rms (<= 0.8, .noise estimate) | noise | extracted | | | 0.343 | | |
-| Noise at the decision to 10 GHz, uA rms (<= 0.60 at tt, own row, .noise estimate) | decision_noise | extracted | 0.966 (missed) | 0.799 | 1.008 | 0.987 | 1.129 |
+| Transimpedance, dBohm (>= 74) | ac | extracted | 87.1 | 86.6 | 85.9 | 88.6 | 85.2 |
+| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | extracted | 483 | 427 | 412 | 577 | 518 |
+| Peaking, dB (<= 1.5) | ac | extracted | 0.00 | 0.18 | 0.00 | 0.00 | 0.00 |
+| Input noise to 350 MHz, uA rms (<= 0.8, .noise estimate) | noise | extracted | | | 0.329 | | |
+| Noise at the decision to 10 GHz, uA rms (<= 0.60 at tt, own row, .noise estimate) | decision_noise | extracted | 0.835 (missed) | 0.702 | 0.900 | 0.825 | 0.981 |
 | Bit errors, PRBS7 after the clocked search (0) | receive | extracted | 0 | 0 | 0 | 0 | 0 |
 | Search completes, code check within 0.5 uA (1) | receive | extracted | 1 | 1 | 1 | 1 | 1 |
-| Eye opening, UI (>= 0.7) | receive | extracted | 0.972 | 0.925 | 0.977 | 0.969 | 0.983 |
+| Eye opening, UI (>= 0.7) | receive | extracted | 0.968 | 0.920 | 0.973 | 0.966 | 0.983 |
 | Bit errors at 12 uA pp, thr_code +12 over the 27 C code (0, own row) | sensitivity_eye | extracted | 0 | 0 | 0 | 0 | 0 |
-| Eye opening at 12 uA pp, UI (>= 0.7, own row) | sensitivity_eye | extracted | 0.975 | 0.952 | 0.992 | 0.994 | 0.990 |
-| Supply power, mW (<= 16) | receive | extracted | 8.62 | | | | |
-| Local loop phase margin, deg (>= 45) | loop | extracted | 81.1 | 67.5 | 86.5 | 58.6 | 98.1 |
-| Local loop gain, dB (printed) | loop | extracted | 7.5 | 7.7 | 6.7 | 9.0 | 6.4 |
-| Start-up memory, mV (<= 2) | startup | extracted | 0.01 | 0.03 | 0.03 | 0.00 | 0.01 |
-| Start-up step ratio (>= 0.8) | startup | extracted | 0.937 | 0.960 | 0.998 | 0.988 | 0.993 |
-| Threshold at thr_code +30, uA (15 +/- 0.5, own row) | threshold | extracted | 14.97 | 14.73 | 15.14 | 14.88 | 14.87 |
-| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 3.7 | 2.2 | 2.3 | 1.3 | 2.2 |
-| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 472 / 490 | 440 / 430 | 401 / 410 | 589 / 597 | 512 / 523 |
-| Sensitivity at BER 1e-12, uA pp (<= 12 at tt, stretch; 15 elsewhere, goal) | model | model | 16.2 (missed) | 14.8 | 17.6 (missed) | 16.8 (missed) | 18.2 (missed) |
-| Noise at the decision, uA rms (printed) | model | model | 0.893 | 0.785 | 0.958 | 0.949 | 1.033 |
-| Drift from a 27 C trim, uA (printed, 10 samples) | model | extracted | 1.18 | 1.25 | 1.25 | 1.13 | 1.13 |
-| Trim yield at 511 votes, % (printed) | model | model | 99.87 | 99.89 | 99.98 | 99.36 | 99.75 |
-| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 5.61 | 5.36 | 4.72 | 6.79 | 6.10 |
+| Eye opening at 12 uA pp, UI (>= 0.7, own row) | sensitivity_eye | extracted | 0.972 | 0.943 | 0.991 | 0.969 | 0.977 |
+| Supply power, mW (<= 16) | receive | extracted | 8.61 | | | | |
+| Local loop phase margin, deg (>= 45) | loop | extracted | 71.0 | 60.2 | 75.0 | 54.7 | 84.3 |
+| Local loop gain, dB (printed) | loop | extracted | 14.1 | 15.5 | 12.6 | 15.9 | 11.3 |
+| Start-up memory, mV (<= 2) | startup | extracted | 0.00 | 0.02 | 0.02 | 0.01 | 0.01 |
+| Start-up step ratio (>= 0.8) | startup | extracted | 0.995 | 0.996 | 0.997 | 0.933 | 0.996 |
+| Threshold at thr_code +30, uA (15 +/- 0.5, own row) | threshold | extracted | 15.00 | 14.73 | 15.13 | 14.98 | 15.04 |
+| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 2.4 | 2.9 | 0.8 | 1.0 | 1.0 |
+| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 472 / 484 | 441 / 428 | 409 / 413 | 573 / 578 | 513 / 519 |
+| Sensitivity at BER 1e-12, uA pp (<= 12 at tt, stretch; 15 elsewhere, goal) | model | model | 14.3 (missed) | 12.6 | 15.4 (missed) | 13.9 | 15.8 (missed) |
+| Noise at the decision, uA rms (printed) | model | model | 0.798 | 0.707 | 0.882 | 0.801 | 0.921 |
+| Drift from a 27 C trim, uA (printed, 10 samples) | model | extracted | 0.90 | 0.78 | 0.78 | 0.77 | 0.77 |
+| Trim yield at 255 votes, % (printed) | model | model | 99.9995 | 99.9997 | 99.9988 | 99.9941 | 99.9964 |
+| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 3.70 | 3.61 | 3.20 | 4.38 | 3.97 |
 
 The sensitivity and trim yield rows of the specification are judged at tt, and the model prints them at every corner. The sensitivity counts as threshold error the worst residual after trim and the drift from a 27 C trim, both from the model bench's own transistor runs at the corner.
 
 | Mismatch row (limit) | Bench | Source | Samples | Result |
 |---|---|---|---|---|
-| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -10.09 to +6.07, sigma 3.91 |
-| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.253 at worst |
-| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.38 at worst |
+| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -10.61 to +6.20, sigma 4.17 |
+| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.257 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.13 at worst |
 
 | Logic row (limit) | Bench | Result |
 |---|---|---|
@@ -68,9 +68,9 @@ The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zer
 
 ### Misses and open points
 
-- The noise at the decision is 0.97 uA at tt against the 0.60 uA of its row (2.60 uA before the input stage was resized), and the model's sensitivity is 16.2 uA pp at tt against the 12 uA pp stretch (36.9 before). M3's voltage noise across the photodiode's capacitance is still half of the noise. In this topology more gm in M3 comes from a smaller R_D3, which divides every gate offset in the loop by less, so the three recorded attempts stopped at 0.79 to 0.90 uA on the schematic (`doc/notes/decision_noise.md`).
-- The same trade raised the offset spread before trim to 3.91 uA sigma over trim_dc's samples and 4.7 to 6.8 uA from the model's block samples, against the plan's 3 uA. The residual and drift rows are met in every sample, but the +16.75 uA end of the usable range caps the model's trim yield at 99.36 to 99.98 % against 99.99 %.
-- trim_ctrl votes 511 times a bit, which brings every corner within 0.01 % of a noiseless search. The drift after a 27 C trim rose from 1.04 to 1.38 uA with the offset spread.
+- The noise at the decision is 0.84 uA at tt against the 0.60 uA of its row (2.60 uA before the input stage was resized), and the model's sensitivity is 14.3 uA pp at tt against the 12 uA pp stretch (36.9 before), and 15.4 and 15.8 uA pp at ss_hot and ff_hot against their goal of 15. M3's voltage noise across the photodiode's capacitance is still half of the noise. Four recorded attempts are in `doc/notes/decision_noise.md`.
+- The 450 MHz bandwidth stretch is given up at ss_cold (427 MHz) and ss_hot (412 MHz), because the band was shaped for the noise. Opening it costs about 1.3 uA pp of sensitivity at tt.
+- The offset spread before trim is 4.17 uA sigma over trim_dc's samples, above the plan's 3 uA. The residual and drift rows are met in every sample, and the model's trim yield is 99.994 % or more at every corner with trim_ctrl's 255 votes a bit.
 
 The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun on the resized input stage with rx_core extracted, and every row is met at every crossing (55.7 deg of loop margin and 411 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
 

@@ -46,19 +46,19 @@ After the redesign, extracted core, `make noise-sources` on the landed layout:
 
 | Source | uA rms, tt | Share, tt | pA/rtHz at 50 MHz, tt | uA rms, ss_hot | Share, ss_hot |
 |---|---|---|---|---|---|
-| M3 replica | 0.499 | 26.7 % | 2.2 | 0.506 | 25.2 % |
-| M3 active | 0.448 | 21.5 % | 2.1 | 0.462 | 21.0 % |
-| M_F pair | 0.319 | 10.9 % | 5.6 | 0.341 | 11.4 % |
-| M5 replica | 0.273 | 8.0 % | 2.8 | 0.309 | 9.4 % |
-| M5 active | 0.251 | 6.7 % | 2.9 | 0.293 | 8.5 % |
-| MS sink replica | 0.197 | 4.2 % | 7.6 | 0.174 | 3.0 % |
-| MS sink active | 0.192 | 4.0 % | 7.6 | 0.176 | 3.1 % |
-| R_D3 replica | 0.144 | 2.2 % | 2.2 | 0.153 | 2.3 % |
-| R_D3 active | 0.138 | 2.1 % | 2.2 | 0.147 | 2.1 % |
-| M1, R_D1, R_D5, rpd, bias and the rest | 0.37 | 13.7 % | | 0.39 | 14.0 % |
-| total | 0.966 | 100 % | 16.1 | 1.008 | 100 % |
+| M3 replica | 0.439 | 27.6 % | 1.8 | 0.464 | 26.6 % |
+| M3 active | 0.390 | 21.8 % | 1.7 | 0.417 | 21.4 % |
+| M5 replica | 0.234 | 7.8 % | 3.2 | 0.275 | 9.3 % |
+| M_F pair | 0.232 | 7.7 % | 1.8 | 0.263 | 8.5 % |
+| M5 active | 0.210 | 6.3 % | 3.2 | 0.255 | 8.0 % |
+| MS sink replica | 0.192 | 5.3 % | 7.6 | 0.171 | 3.6 % |
+| MS sink active | 0.187 | 5.0 % | 7.6 | 0.173 | 3.7 % |
+| R_D3 replica | 0.130 | 2.4 % | 2.3 | 0.143 | 2.5 % |
+| R_D3 active | 0.124 | 2.2 % | 2.3 | 0.136 | 2.3 % |
+| M1, R_D1, R_D5, rpd, bias and the rest | 0.34 | 16.3 % | | 0.37 | 16.1 % |
+| total | 0.835 | 100 % | 14.8 | 0.900 | 100 % |
 
-The decision noise fell from 2.60 to 0.97 uA at tt and from 2.70 to 1.01 uA at ss_hot. Most of that came from the band (the chain kept half its gain at 1 GHz before, and now falls by 8 dB there and 17 dB at 2 GHz), and the rest from M3's lower voltage noise. The white floor fell from 18.4 to 16.1 pA/rtHz.
+The decision noise fell from 2.60 to 0.84 uA at tt and from 2.70 to 0.90 uA at ss_hot. Most of that came from the band (the chain kept half its gain at 1 GHz before, and now falls by about 8 dB there and 17 dB at 2 GHz), and the rest from M3's lower voltage noise. The white floor fell from 18.4 to 14.8 pA/rtHz, with the sinks now at 7.6 pA/rtHz each and R_D1 at 3.9.
 
 ## The attempts
 
@@ -80,12 +80,26 @@ Other steps that were run and not kept:
 - Larger M1, M5 and M_F for a lower offset (M1 W=30 L=0.2, M5 W=6 L=0.3, R_D5 L=5): 4.65 uA of offset (30 samples) against 5.53, for 0.96 uA of noise and 60 deg of schematic loop margin at ss_cold. The drawn core loses about 17 deg against the schematic at ss_cold (67.5 against 84.9 deg for the landed sizes), so that step would not hold 45 deg once extracted.
 - Band shaping alone, with the old input stage: 16 uA pp at best while the bandwidth row holds.
 
-The filter was placed by a sweep of the two MIM pairs: at a given bandwidth at ss_hot the noise varies by only a few per cent over the split between the TIA output pole and the third pole. The sizes keep ss_hot at 403 MHz, 15 % over the bandwidth row. The R and C corners move both RC poles, so the bandwidth runs from 403 MHz at ss_hot to 585 MHz at ff_cold, and the noise at tt pays for that spread.
+The filter was placed by a sweep of the two MIM pairs: at a given bandwidth at ss_hot the noise varies by only a few per cent over the split between the TIA output pole and the third pole. The sizes keep ss_hot at 412 MHz on the extracted core, 15 % over the bandwidth row. The R and C corners move both RC poles, so the bandwidth runs from 412 MHz at ss_hot to 577 MHz at ff_cold, and the noise at tt pays for that spread.
 
 ## Trade against the offset
 
-M3's current is the drop across R_D3 over R_D3, and the drop is limited by node a's level at ss_cold. A lower noise therefore wants a smaller R_D3, but every gate offset in the loop (M5, M1 through A5, M3 through A5) reaches the input divided by R_D3, and the larger M_F current adds its own. A DC sensitivity run at ss_cold (1 mV on one gate of the active half) gives 0.59 uA/mV for M1, 0.27 for M5, 0.48 for each M_F, 0.52 for M3 and 1.96 for the sink, against single-device sigmas of 3.0, 6.0, 2.4, 1.1 and 0.4 mV. The spread before trim rose from 3.44 to about 5.5 uA sigma at ss_cold. Every sample still trims to within the residual row, but the +16.75 uA end of the usable range is then about 3 sigma away, so the trim yield is limited by the range and not by the search's votes.
+M3's current is the drop across R_D3 over R_D3, and the drop is limited by node a's level at ss_cold. A lower noise therefore wants a smaller R_D3, but the gate offsets of the loop reach the input divided by R_D3. The cross-coupled pair made it worse: any offset on node b drives M_F, whose current goes straight into node a of the other half. A DC sensitivity run at ss_cold (1 mV on one gate of the active half) read, in uA per mV:
+
+| Device | Step 3 | Landed | sigma of V_GS, mV |
+|---|---|---|---|
+| M1 | 0.59 | 0.25 | 3.0 |
+| M5 | 0.27 | 0.30 | 6.0 |
+| each M_F | 0.48 | 0.13 | 2.4 |
+| M3 | 0.52 | 0.19 | 1.1 |
+| MS sink | 1.96 | 1.96 | 0.4 |
+
+The sigma of V_GS comes from 30 separate instances of each device at its own current, with the kit's mismatch on. The pair's job is at the loop's crossover, not at DC, so its tails were split and joined by R_F, with C_F across it: the pair's gm falls by about three at DC and is whole again from about 0.6 GHz. That cut the M1, M3 and M_F terms by two to four, and with the larger second LA stages the spread before trim came back from 5.5 to 4.0 uA on the schematic (60 samples) and 4.17 uA over trim_dc's 30 extracted samples. The model's trim yield is then 99.994 % or more at every corner. M5 is now the largest term, and a larger M5 (W=6 L=0.3) would bring the spread to 3.5 uA but leaves 61 deg of schematic loop margin at ff_cold, which the drawn core would not keep above 45 deg.
+
+The drift from a 27 C trim fell with the spread, from 1.04 to 1.13 uA at worst in trim_drift (1.38 uA at step 3) and 0.77 to 0.90 uA in the model's samples.
+
+The 450 MHz stretch is given up at ss_cold (427 MHz) and ss_hot (412 MHz) for the noise. Opening the filter until ss_hot reads 470 MHz (la_input's MIM pairs at 2 and 1.5 um) raises the decision noise at tt from 0.78 to 0.92 uA on the schematic, about 1.3 uA pp of sensitivity.
 
 ## Result
 
-The 0.60 uA goal of the decision-noise row and the 12 uA pp stretch row are missed after the three attempts above. Both stay in `signoff/pending` with their best figures. Reaching 0.60 uA needs about 40 pA/rtHz of rising density at 1 GHz against 49 now and a white floor near 14 pA/rtHz, and in this topology both cost offset or loop margin faster than they save noise.
+The 0.60 uA goal of the decision-noise row and the 12 uA pp stretch row are missed after the four attempts above: 0.84 uA and 14.3 uA pp at tt on the extracted core. Both stay in `signoff/pending` with their best figures. M3's voltage noise across the input capacitance is still half of the noise at the decision, M5 and the pair a third. Reaching 0.60 uA needs about 40 pA/rtHz of rising density at 1 GHz and a white floor near 14 pA/rtHz; the next steps are more current in M3 without a smaller R_D3 (node a's level at ss_cold is the limit) and a faster node a, so that M5's share falls.

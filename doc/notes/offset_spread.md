@@ -35,14 +35,4 @@ The trim benches later moved to the kit's HSPICE compatibility (see the compatib
 
 ## After the quieter input stage
 
-The input stage was resized for the noise at the decision (`doc/notes/decision_noise.md`). M3 now carries 0.2 mA through an R_D3 of 2.6 kohm, half the old value, so every gate offset of the loop reaches the input divided by less. A DC sensitivity run at ss_cold (1 mV on one gate of the active half) gives:
-
-| Device | uA per mV | sigma of V_GS, mV | Share of the spread, uA (both halves) |
-|---|---|---|---|
-| M1 | 0.59 | 3.0 | 2.5 |
-| M5 | 0.27 | 6.0 | 2.3 |
-| M_F | 0.48 | 2.4 | 1.6 |
-| MS sink | 1.96 | 0.4 | 1.2 |
-| M3 | 0.52 | 1.1 | 0.8 |
-
-The sigma of V_GS comes from 30 separate instances of each device at its own current, with the kit's mismatch on. trim_dc now reads 3.91 uA sigma over its 30 extracted samples, and the model's block samples 4.7 to 6.8 uA. Larger M1, M5 and M_F lowered the schematic spread from 5.5 to 4.6 uA but took the loop margin at ss_cold to 60 deg on the schematic, which the drawn core would not keep, so they were not used.
+The input stage was resized for the noise at the decision (`doc/notes/decision_noise.md`). M3 now carries 0.2 mA through an R_D3 of 2.6 kohm, half the old value, so the gate offsets of the loop reach the input divided by less, and the cross-coupled pair turns any offset on node b into current at node a. With the sizes alone the spread rose to 5.5 uA on the schematic. The pair's tails are now split and joined by R_F with C_F across it, so the pair keeps a third of its gm at DC, and the second LA stages have twice the pair area. trim_dc reads 4.17 uA sigma over its 30 extracted samples at ss_cold, and the model's block samples 3.2 to 4.4 uA over the corners. The DC sensitivities of each device before and after are in the note on the noise at the decision.
