@@ -58,11 +58,11 @@ The sensitivity and trim yield rows of the specification are judged at tt, and t
 
 | Logic row (limit) | Bench | Result |
 |---|---|---|
-| Failed tests of the cocotb bench around the model (0) | logic | 0 of 9 tests, 108,364 checks over 1,748 searches |
-| Outputs unknown after reset (0) | logic_reset | 0 over 3,609 clock edges |
+| Failed tests of the cocotb bench around the model (0) | logic | 0 of 9 tests, 92,236 checks over 1,748 searches |
+| Outputs unknown after reset (0) | logic_reset | 0 over 1,817 clock edges |
 | Routing and antenna violations (0) | flow | 0 |
-| Worst setup slack, slow and fast, 5 % derate, ns (>= 0) | flow | 3.080 (slow) |
-| Worst hold slack, slow and fast, 5 % derate, ns (>= 0) | flow | 0.143 (slow) |
+| Worst setup slack, slow and fast, 5 % derate, ns (>= 0) | flow | 2.495 (slow) |
+| Worst hold slack, slow and fast, 5 % derate, ns (>= 0) | flow | 0.157 (fast) |
 
 The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, and its loop bench driven from bias and loaded by la_input. signoff counts that row as met on the schematic because bias and la_input have no layout, so it is listed as a tool item in `signoff/pending`.
 

@@ -55,11 +55,11 @@ Every figure below comes from one run of `signoff run signoff/sylrx.toml`, the r
 
 | Logic row | Limit | Result |
 |---|---|---|
-| Failed tests of the cocotb bench | 0 | 0 of 9 (108,364 checks, 1,748 searches) |
-| Outputs unknown after reset | 0 | 0 over 3,609 clock edges |
+| Failed tests of the cocotb bench | 0 | 0 of 9 (92,236 checks, 1,748 searches) |
+| Outputs unknown after reset | 0 | 0 over 1,817 clock edges |
 | Routing and antenna violations after the stock flow | 0 | 0 |
-| Worst setup slack, slow and fast with 5 % derate, ns | >= 0 | 3.080 (slow), 4.808 (fast) |
-| Worst hold slack, slow and fast with 5 % derate, ns | >= 0 | 0.143 (slow), 0.158 (fast) |
+| Worst setup slack, slow and fast with 5 % derate, ns | >= 0 | 2.495 (slow), 4.806 (fast) |
+| Worst hold slack, slow and fast with 5 % derate, ns | >= 0 | 0.211 (slow), 0.157 (fast) |
 
 ### The drawn core
 
