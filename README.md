@@ -72,7 +72,7 @@ The core's own configuration, `signoff/sylrx_core.toml`, checks rx_core with zer
 - The 450 MHz bandwidth stretch is given up at ss_cold (427 MHz) and ss_hot (412 MHz), because the band was shaped for the noise. Opening it costs about 1.3 uA pp of sensitivity at tt.
 - The offset spread before trim is 4.17 uA sigma over trim_dc's samples, above the plan's 3 uA. The residual and drift rows are met in every sample, and the model's trim yield is 99.994 % or more at every corner with trim_ctrl's 255 votes a bit.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun on the resized input stage with rx_core extracted, and every row is met at every crossing (55.7 deg of loop margin and 411 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun on the resized input stage with rx_core extracted, and every row is met at every crossing (52.9 deg of loop margin and 389 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -27,18 +27,18 @@ Each of the ten benches runs once at each crossing through `signoff sim`, six ru
 
 ## Summary
 
-The latest run is `make crossed` on the resized input stage (M3 in moderate inversion, the M_F pair for the new loop, the band shaped in la_input), with rx_core extracted from its layout and the other blocks schematic. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
+The latest run is `make crossed` on the resized input stage (M3 in moderate inversion, the M_F pair degenerated at DC, the band shaped in la_input, the larger second LA stages), with rx_core extracted from its layout and the other blocks schematic. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
 
 | Row (limit) | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
 |---|---|---|---|---|---|
-| Transimpedance, dBohm (>= 74) | 77.5 | 76.6 | 90.1 | 86.1 | 80.4 |
-| Bandwidth, MHz (>= 350) | 542 | 513 | 411 | 413 | 573 |
+| Transimpedance, dBohm (>= 74) | 80.2 | 79.9 | 94.5 | 89.6 | 83.8 |
+| Bandwidth, MHz (>= 350) | 554 | 516 | 389 | 404 | 573 |
 | Peaking, dB (<= 1.5) | 0 | 0 | 0 | 0 | 0 |
-| Loop phase margin, deg (>= 45) | 98.7 | 105.8 | 55.7 | 78.6 | 86.3 |
-| Start-up memory, mV (<= 2) | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 |
-| Start-up step ratio (>= 0.8) | 0.995 | 1.001 | 0.944 | 0.988 | 1.005 |
+| Loop phase margin, deg (>= 45) | 82.8 | 89.6 | 52.9 | 70.0 | 74.1 |
+| Start-up memory, mV (<= 2) | 0.02 | 0.02 | 0.16 | 0.08 | 0.03 |
+| Start-up step ratio (>= 0.8) | 0.998 | 1.000 | 0.998 | 0.995 | 1.002 |
 
-ff_cold_highrc keeps the least loop margin, as before (57.4 deg on the earlier extracted core), and with tt_highrc the least bandwidth, because la_input's filter is res_high_po against MIM and both are at their high end there.
+ff_cold_highrc keeps the least loop margin, as before (57.4 deg on the core as first drawn), and with tt_highrc the least bandwidth, because la_input's filter is res_high_po against MIM and both are at their high end there. Its 389 MHz is 11 % over the 350 MHz of the bandwidth row, against the 15 % that the locked corners keep.
 
 The summary below is of the earlier input stage.
 
@@ -273,7 +273,7 @@ No failures.
 
 From `make crossed` on the resized input stage, as written to `build/crossed/table.md`.
 
-Crossed corners on the configured netlists, 50 runs in 1.3 min.
+Crossed corners on the configured netlists, 50 runs in 1.4 min.
 
 | Bench | Figure | Limit | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
 |---|---|---|---|---|---|---|---|
@@ -323,32 +323,32 @@ Crossed corners on the configured netlists, 50 runs in 1.3 min.
 | dac_dc | vsd_cascode_min |  | 0.42924 | 0.44845 | 0.95621 | 0.71896 | 0.71896 |
 | la_stage | run | | ok | ok | ok | ok | ok |
 | la_stage | stage_in_cm_v |  | 1.17 | 1.17 | 1.53 | 1.35 | 1.35 |
-| la_stage | stage_out_cm_v |  | 1.4006 | 1.412 | 1.7781 | 1.6024 | 1.6019 |
-| la_stage | stage_idd_ma |  | 0.65138 | 0.61293 | 0.48309 | 0.46309 | 0.61672 |
-| la_stage | stage_gain_db |  | 6.6205 | 6.3262 | 8.8825 | 8.0623 | 7.3214 |
-| la_stage | stage_f3_hz |  | 5.2889e+09 | 5.5878e+09 | 4.4735e+09 | 4.2166e+09 | 5.6838e+09 |
-| la_stage | stage_gain |  | 2.143 | 2.0716 | 2.7805 | 2.53 | 2.3231 |
-| la_stage | stage_bw_ghz |  | 5.2889 | 5.5878 | 4.4735 | 4.2166 | 5.6838 |
-| la_stage | stage_out_cm095_v |  | 1.4147 | 1.4204 | 1.7955 | 1.6156 | 1.6159 |
-| la_stage | stage_idd_cm095_ma |  | 0.60952 | 0.58834 | 0.44147 | 0.43224 | 0.57316 |
-| la_stage | stage_gain_cm095_db |  | 6.3264 | 6.2091 | 8.6293 | 7.7873 | 7.0585 |
-| la_stage | stage_f3_cm095_hz |  | 5.2402e+09 | 5.5239e+09 | 4.332e+09 | 4.1388e+09 | 5.5883e+09 |
-| la_stage | stage_gain_cm095 |  | 2.0717 | 2.0439 | 2.7006 | 2.4511 | 2.2539 |
-| la_stage | stage_bw_cm095_ghz |  | 5.2402 | 5.5239 | 4.332 | 4.1387 | 5.5883 |
+| la_stage | stage_out_cm_v |  | 1.4003 | 1.4128 | 1.7792 | 1.6028 | 1.6022 |
+| la_stage | stage_idd_ma |  | 0.6522 | 0.61053 | 0.4807 | 0.46223 | 0.61569 |
+| la_stage | stage_gain_db |  | 7.6187 | 7.4578 | 10.498 | 9.2859 | 8.5691 |
+| la_stage | stage_f3_hz |  | 3.0167e+09 | 3.0663e+09 | 2.3533e+09 | 2.3184e+09 | 3.1358e+09 |
+| la_stage | stage_gain |  | 2.404 | 2.3599 | 3.349 | 2.9127 | 2.682 |
+| la_stage | stage_bw_ghz |  | 3.0167 | 3.0663 | 2.3533 | 2.3184 | 3.1358 |
+| la_stage | stage_out_cm095_v |  | 1.4139 | 1.4218 | 1.7975 | 1.6164 | 1.6168 |
+| la_stage | stage_idd_cm095_ma |  | 0.61195 | 0.58421 | 0.43667 | 0.43035 | 0.57038 |
+| la_stage | stage_gain_cm095_db |  | 7.2919 | 7.1966 | 9.9738 | 8.8667 | 8.1704 |
+| la_stage | stage_f3_cm095_hz |  | 2.9953e+09 | 3.0458e+09 | 2.3013e+09 | 2.2869e+09 | 3.0973e+09 |
+| la_stage | stage_gain_cm095 |  | 2.3152 | 2.29 | 3.1528 | 2.7755 | 2.5616 |
+| la_stage | stage_bw_cm095_ghz |  | 2.9953 | 3.0458 | 2.3013 | 2.2869 | 3.0973 |
 | la_chain | run | | ok | ok | ok | ok | ok |
-| la_chain | la_out_cm_v |  | 1.3937 | 1.4061 | 1.7727 | 1.5969 | 1.5965 |
-| la_chain | la_idd_ma |  | 1.9985 | 1.8717 | 1.4731 | 1.4148 | 1.8833 |
+| la_chain | la_out_cm_v |  | 1.3935 | 1.4067 | 1.7736 | 1.5972 | 1.5968 |
+| la_chain | la_idd_ma |  | 1.9996 | 1.8681 | 1.469 | 1.4135 | 1.8818 |
 | la_chain | buf_out_cm_v |  | 1.2858 | 1.3001 | 1.6662 | 1.4967 | 1.4931 |
-| la_chain | la_gain_db |  | 20.861 | 20.045 | 28.257 | 25.354 | 23.042 |
-| la_chain | la_f3_hz |  | 1.4212e+09 | 1.4526e+09 | 1.0103e+09 | 9.7686e+08 | 1.5037e+09 |
-| la_chain | la_gain |  | 11.043 | 10.052 | 25.873 | 18.522 | 14.194 |
-| la_chain | la_bw_ghz |  | 1.4212 | 1.4526 | 1.0103 | 0.97686 | 1.5037 |
-| la_chain | la_buf_gain_db |  | 18.042 | 17.159 | 28.436 | 24.311 | 21.276 |
-| la_chain | la_buf_f3_hz |  | 1.3957e+09 | 1.4312e+09 | 9.9772e+08 | 9.6236e+08 | 1.4769e+09 |
-| la_chain | la_buf_bw_ghz |  | 1.3957 | 1.4312 | 0.99772 | 0.96236 | 1.4769 |
-| la_chain | la_gain_cm095_db |  | 20.579 | 19.808 | 27.622 | 24.931 | 22.641 |
-| la_chain | la_f3_cm095_hz |  | 1.4187e+09 | 1.4497e+09 | 1.0039e+09 | 9.7328e+08 | 1.4996e+09 |
-| la_chain | la_gain_cm095 |  | 10.689 | 9.7815 | 24.049 | 17.643 | 13.553 |
+| la_chain | la_gain_db |  | 22.906 | 22.625 | 31.738 | 27.961 | 25.68 |
+| la_chain | la_f3_hz |  | 1.1845e+09 | 1.1914e+09 | 8.4489e+08 | 8.3609e+08 | 1.2293e+09 |
+| la_chain | la_gain |  | 13.974 | 13.528 | 38.626 | 25.005 | 19.23 |
+| la_chain | la_bw_ghz |  | 1.1845 | 1.1914 | 0.84489 | 0.83609 | 1.2293 |
+| la_chain | la_buf_gain_db |  | 20.087 | 19.738 | 31.917 | 26.919 | 23.913 |
+| la_chain | la_buf_f3_hz |  | 1.1675e+09 | 1.1783e+09 | 8.3727e+08 | 8.265e+08 | 1.213e+09 |
+| la_chain | la_buf_bw_ghz |  | 1.1676 | 1.1783 | 0.83727 | 0.8265 | 1.213 |
+| la_chain | la_gain_cm095_db |  | 22.625 | 22.394 | 31.113 | 27.543 | 25.282 |
+| la_chain | la_f3_cm095_hz |  | 1.1826e+09 | 1.1893e+09 | 8.402e+08 | 8.334e+08 | 1.2263e+09 |
+| la_chain | la_gain_cm095 |  | 13.528 | 13.174 | 35.946 | 23.831 | 18.37 |
 | cml_buf | run | | ok | ok | ok | ok | ok |
 | cml_buf | buf_in_cm_v |  | 1.42 | 1.42 | 1.78 | 1.6 | 1.6 |
 | cml_buf | buf_out_cm_v |  | 1.2848 | 1.2997 | 1.666 | 1.4966 | 1.493 |
@@ -402,67 +402,67 @@ Crossed corners on the configured netlists, 50 runs in 1.3 min.
 | bias_op | bias_pc_v |  | 0.39003 | 0.52416 | 0.8098 | 0.57775 | 0.57775 |
 | bias_op | bias_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
 | bias_startup | run | | ok | ok | ok | ok | ok |
-| bias_startup | la_ref_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
-| bias_startup | la_fast_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
+| bias_startup | la_ref_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
+| bias_startup | la_fast_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
 | bias_startup | rs_ref_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
 | bias_startup | rs_fast_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
 | bias_startup | kick_fast_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_1us_la_ma |  | 2.003 | 1.8755 | 1.4706 | 1.4148 | 1.8833 |
+| bias_startup | startup_1us_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
 | bias_startup | startup_1us_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
 | bias_startup | startup_1us_core_ratio |  | 1 | 1 | 1 | 1 | 1 |
 | bias_startup | startup_1us_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | la_ref2_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
-| bias_startup | la_slow_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
+| bias_startup | la_ref2_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
+| bias_startup | la_slow_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
 | bias_startup | rs_ref2_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
 | bias_startup | rs_slow_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
 | bias_startup | kick_slow_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_100us_la_ma |  | 2.003 | 1.8755 | 1.4706 | 1.4148 | 1.8833 |
+| bias_startup | startup_100us_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
 | bias_startup | startup_100us_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
 | bias_startup | startup_100us_core_ratio |  | 1 | 1 | 1 | 1 | 1 |
 | bias_startup | startup_100us_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_ref_la_ma |  | 2.003 | 1.8755 | 1.4706 | 1.4148 | 1.8833 |
-| bias_startup | la_zero_a |  | 0.002003 | 0.0018755 | 0.0014706 | 0.0014148 | 0.0018833 |
+| bias_startup | startup_ref_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
+| bias_startup | la_zero_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
 | bias_startup | startup_zero_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | startup_zero_s |  | 1.2719e-08 | 1.0531e-08 | 5.0293e-09 | 7.8432e-09 | 7.8314e-09 |
-| bias_startup | startup_zero_ns |  | 12.719 | 10.531 | 5.0293 | 7.8431 | 7.8314 |
+| bias_startup | startup_zero_s |  | 1.271e-08 | 1.0515e-08 | 5.0255e-09 | 7.8369e-09 | 7.8247e-09 |
+| bias_startup | startup_zero_ns |  | 12.71 | 10.515 | 5.0255 | 7.8369 | 7.8247 |
 | ac | run | | ok | ok | ok | ok | ok |
-| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 77.468 | 76.615 | 90.129 | 86.089 | 80.389 |
-| ac | bw_mhz (bandwidth) | at least 350 MHz | 542.03 | 512.58 | 411.42 | 413.23 | 573.28 |
+| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 80.177 | 79.908 | 94.539 | 89.586 | 83.82 |
+| ac | bw_mhz (bandwidth) | at least 350 MHz | 553.76 | 515.56 | 389.36 | 403.92 | 573.43 |
 | ac | peaking_db (peaking) | at most 1.5 dB | 0 | 0 | 0 | 0 | 0 |
-| ac | f3db |  | 5.4203e+08 | 5.1258e+08 | 4.1142e+08 | 4.1323e+08 | 5.7328e+08 |
-| ac | zt_max |  | 77.468 | 76.615 | 90.129 | 86.089 | 80.389 |
+| ac | f3db |  | 5.5376e+08 | 5.1556e+08 | 3.8936e+08 | 4.0392e+08 | 5.7343e+08 |
+| ac | zt_max |  | 80.177 | 79.908 | 94.539 | 89.586 | 83.82 |
 | loop | run | | ok | ok | ok | ok | ok |
-| loop | pm_deg (loop_phase_margin) | at least 45 deg | 98.679 | 105.77 | 55.67 | 78.601 | 86.264 |
-| loop | gain_db |  | 5.6162 | 5.4651 | 8.9974 | 7.6389 | 7.0828 |
-| loop | fu_diff |  | 6.9691e+08 | 6.5914e+08 | 2.285e+09 | 1.2979e+09 | 1.2309e+09 |
-| loop | phase_diff |  | -81.321 | -74.233 | -124.33 | -101.4 | -93.736 |
-| loop | gain_cm_db |  | 9.7832 | 9.3842 | 17.127 | 14.653 | 12.449 |
-| loop | fu_cm |  | 1.9772e+08 | 1.9468e+08 | 5.2133e+08 | 3.6463e+08 | 3.4203e+08 |
-| loop | phase_cm |  | -59.776 | -60.425 | -95.396 | -85.664 | -72.726 |
-| loop | fu_diff_mhz |  | 696.91 | 659.14 | 2285 | 1297.9 | 1230.9 |
-| loop | fu_cm_mhz |  | 197.72 | 194.68 | 521.33 | 364.63 | 342.03 |
-| loop | pm_diff_deg |  | 98.679 | 105.77 | 55.67 | 78.601 | 86.264 |
-| loop | pm_cm_deg |  | 120.22 | 119.58 | 84.604 | 94.336 | 107.27 |
+| loop | pm_deg (loop_phase_margin) | at least 45 deg | 82.802 | 89.604 | 52.911 | 69.951 | 74.055 |
+| loop | gain_db |  | 9.951 | 9.8857 | 17.726 | 15.028 | 12.726 |
+| loop | fu_diff |  | 7.4632e+08 | 7.1838e+08 | 2.1779e+09 | 1.2624e+09 | 1.2396e+09 |
+| loop | phase_diff |  | -97.198 | -90.396 | -127.09 | -110.05 | -105.95 |
+| loop | gain_cm_db |  | 9.7431 | 9.3571 | 17.126 | 14.651 | 12.421 |
+| loop | fu_cm |  | 1.9782e+08 | 1.9502e+08 | 5.2826e+08 | 3.6894e+08 | 3.4389e+08 |
+| loop | phase_cm |  | -59.37 | -60.068 | -95.533 | -85.586 | -72.424 |
+| loop | fu_diff_mhz |  | 746.33 | 718.38 | 2177.9 | 1262.4 | 1239.6 |
+| loop | fu_cm_mhz |  | 197.82 | 195.02 | 528.26 | 368.94 | 343.89 |
+| loop | pm_diff_deg |  | 82.802 | 89.604 | 52.911 | 69.951 | 74.055 |
+| loop | pm_cm_deg |  | 120.63 | 119.93 | 84.467 | 94.414 | 107.58 |
 | startup | run | | ok | ok | ok | ok | ok |
-| startup | memory_mv (startup_latch) | at most 2 mV | 0.02 | 0.01 | 0.01 | 0.01 | 0.01 |
-| startup | step_ratio (startup_stick) | at least 0.8 | 0.99491 | 1.0007 | 0.94424 | 0.988 | 1.0048 |
-| startup | worst_tia_step |  | 0.99491 | 1.0007 | 1.0052 | 0.988 | 1.0048 |
-| startup | worst_chain_step |  | 1.005 | 1.0721 | 0.94424 | 1.0575 | 1.086 |
-| startup | chain_current_ratio |  | 1 | 1 | 0.99999 | 0.99896 | 0.99998 |
-| startup | b_active_op_v |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
-| startup | b_replica_op_v |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
-| startup | tia_ac |  | 934.7 | 935.2 | 1207.6 | 1223 | 899.56 |
-| startup | chain_ac |  | 7538.6 | 6816.1 | 32208 | 20239 | 10532 |
-| startup | run_aa |  | 1.0871 | 1.0491 | 1.1618 | 1.0665 | 1.199 |
-| startup | run_ar |  | 1.0871 | 1.0491 | 1.1618 | 1.0665 | 1.199 |
-| startup | run_ba |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
-| startup | run_br |  | 1.2258 | 1.1916 | 1.3533 | 1.3502 | 1.2381 |
-| startup | run_outa |  | 1.3901 to 1.3902 | 1.3826 | 1.6579 | 1.4568 | 1.5752 |
-| startup | run_outr |  | 1.3901 to 1.3902 | 1.3826 | 1.6579 | 1.4568 | 1.5752 |
-| startup | before_tia |  | -1.3822e-07 to 2.3753e-06 | 2.1958e-07 to 5.8141e-07 | -2.5105e-09 to 8.8499e-06 | -1.0444e-06 to 1.2459e-05 | -4.1889e-08 to 2.1064e-06 |
-| startup | after_tia |  | 0.0093019 | 0.0093588 to 0.009359 | 0.01214 to 0.012198 | 0.012096 to 0.012106 | 0.00904 to 0.0090407 |
-| startup | before_chain |  | -2.1029e-05 to -2.1028e-05 | -0.0005363 to -0.00053626 | 0.001426 to 0.0014768 | -0.00079439 to -0.00079336 | -0.00094506 to -0.00094372 |
-| startup | after_chain |  | 0.0075549 | 0.0067714 | 0.031882 to 0.031889 | 0.020609 | 0.010494 |
-| startup | chain_ramp |  | 0.0040217 to 0.0040223 | 0.0038074 to 0.0038075 | 0.002982 to 0.0029916 | 0.0028583 to 0.0028651 | 0.0038146 to 0.0038151 |
+| startup | memory_mv (startup_latch) | at most 2 mV | 0.02 | 0.02 | 0.16 | 0.08 | 0.03 |
+| startup | step_ratio (startup_stick) | at least 0.8 | 0.99773 | 0.99974 | 0.99813 | 0.99539 | 1.0019 |
+| startup | worst_tia_step |  | 0.99773 | 0.99974 | 0.99813 | 0.99539 | 1.0019 |
+| startup | worst_chain_step |  | 0.99836 | 1.0018 | 0.99916 | 1.0067 | 1.0154 |
+| startup | chain_current_ratio |  | 0.99975 | 1 | 0.99979 | 0.99804 | 0.99946 |
+| startup | b_active_op_v |  | 1.2249 | 1.191 | 1.3524 | 1.3492 | 1.2372 |
+| startup | b_replica_op_v |  | 1.2249 | 1.191 | 1.3524 | 1.3492 | 1.2372 |
+| startup | tia_ac |  | 1006.4 | 1013.7 | 1342.5 | 1351.4 | 982.96 |
+| startup | chain_ac |  | 10271 | 9938.6 | 53454 | 30195 | 15589 |
+| startup | run_aa |  | 1.0879 | 1.0495 to 1.0496 | 1.1623 to 1.1624 | 1.0672 | 1.1997 |
+| startup | run_ar |  | 1.0879 | 1.0495 to 1.0496 | 1.1623 | 1.0672 | 1.1997 |
+| startup | run_ba |  | 1.2249 | 1.1911 | 1.3524 to 1.3525 | 1.3492 to 1.3493 | 1.2372 |
+| startup | run_br |  | 1.2249 | 1.1911 | 1.3524 | 1.3492 | 1.2372 |
+| startup | run_outa |  | 1.3916 | 1.3835 | 1.6605 to 1.6606 | 1.4592 | 1.5769 |
+| startup | run_outr |  | 1.3916 | 1.3835 | 1.6606 to 1.6607 | 1.4592 to 1.4593 | 1.5769 |
+| startup | before_tia |  | 4.2638e-08 to 3.219e-07 | 1.7035e-07 to 6.1315e-07 | -3.8878e-05 to 3.0461e-07 | -4.4283e-07 to 5.2759e-05 | -1.2871e-07 to 1.986e-06 |
+| startup | after_tia |  | 0.010042 | 0.010135 | 0.013361 to 0.013401 | 0.013505 to 0.013508 | 0.0098504 to 0.0098508 |
+| startup | before_chain |  | -5.8933e-07 to -5.8692e-07 | -0.00014966 to -0.00014965 | -0.0022682 to -0.0021258 | -0.00074227 to -0.00073942 | -0.00018347 to -0.0001833 |
+| startup | after_chain |  | 0.010254 | 0.0098068 | 0.051276 to 0.051283 | 0.029658 to 0.029659 | 0.015647 |
+| startup | chain_ramp |  | 0.0040219 to 0.0040229 | 0.0038039 to 0.0038066 | 0.0029775 to 0.0029787 | 0.0028545 to 0.0028717 | 0.0038112 to 0.0038174 |
 
 No failures.
