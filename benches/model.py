@@ -241,23 +241,11 @@ def drift_sample(environment, sample):
     mismatch.write_text(mismatch_header(header, seed))
     with open(folder / "drift.log", "w") as log:
         receiver = trim.Receiver(folder, mismatch, environment["netlist"], environment["vdd"], log)
-        receiver.set_temperature(TRIM_TEMPERATURE)
-        code = receiver.trim()
-        offsets = {}
-        for celsius in DRIFT_TEMPERATURES:
-            receiver.set_temperature(celsius)
-            offsets[str(celsius)] = held_offset_ua(receiver, code)
+        # the code was trimmed, so the offset is searched near zero first
+        code, held = receiver.trimmed_offsets(DRIFT_TEMPERATURES, TRIM_TEMPERATURE,
+                                              (-DRIFT_BRACKET_UA, DRIFT_BRACKET_UA), DRIFT_RESOLUTION_UA)
+        offsets = {str(celsius): value for celsius, value in held.items()}
     (folder / "drift.json").write_text(json.dumps({"sample": sample, "seed": seed, "code": code, "offsets_ua": offsets}))
-
-
-def held_offset_ua(receiver, code):
-    """Offset with the code held and the half unit off, searched near zero first since the code was trimmed."""
-    receiver.set_code(code, half=False)
-    try:
-        threshold = trim.bisect(receiver.high_at, -DRIFT_BRACKET_UA, DRIFT_BRACKET_UA, DRIFT_RESOLUTION_UA)
-    except ValueError:
-        threshold = trim.bisect(receiver.high_at, -trim.SPAN_UA, trim.SPAN_UA, DRIFT_RESOLUTION_UA)
-    return -threshold
 
 
 def read_drift(path, sample):

@@ -21,14 +21,6 @@ TRACE = "sensitivity_dout.txt"
 
 
 # TRIM AT 27 C
-def held_threshold_ua(high_at):
-    """Light at which dout turns high, searched within the data's swing first."""
-    try:
-        return trim.bisect(high_at, *BRACKET_UA, RESOLUTION_UA)
-    except ValueError:
-        return trim.bisect(high_at, -trim.SPAN_UA, trim.SPAN_UA, RESOLUTION_UA)
-
-
 def trimmed(environment, log):
     """The search's code at 27 C, and the DC threshold that sat(code + 12) gives at the corner's temperature."""
     receiver = trim.Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"],
@@ -37,8 +29,7 @@ def trimmed(environment, log):
     code = receiver.trim()
     held = search.fused_code(code, THRESHOLD_CODE)
     receiver.set_temperature(float(environment["temp"]))
-    receiver.set_code(held, half=False)
-    return code, held, held_threshold_ua(receiver.high_at)
+    return code, held, receiver.threshold_ua(held, near_ua=BRACKET_UA, resolution_ua=RESOLUTION_UA)
 
 
 # TRANSIENT

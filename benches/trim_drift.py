@@ -13,12 +13,7 @@ def main():
     environment = signoff_environment()
     with open(Path(environment["dir"]) / "trim_drift.log", "w") as log:
         receiver = Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"], log)
-        receiver.set_temperature(TRIM_TEMPERATURE)
-        code = receiver.trim()
-        offsets = {}
-        for celsius in TEMPERATURES:
-            receiver.set_temperature(celsius)
-            offsets[celsius] = receiver.offset_ua(code)
+        code, offsets = receiver.trimmed_offsets(TEMPERATURES, TRIM_TEMPERATURE)
 
     print(f"code = {code}")
     for celsius, offset in offsets.items():

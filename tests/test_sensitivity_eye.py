@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sylrx import stimulus
+from sylrx import stimulus, trim
 from sylrx.measure import prbs7
 from sylrx.ngspice import SimulationError
 
@@ -71,12 +71,13 @@ def test_one_period_at_12_uapp():
 # THRESHOLD
 @pytest.mark.parametrize("threshold_ua", [6.3, 0.4, 11.7, -3.1, 20.5])
 def test_held_threshold(threshold_ua):
-    assert bench.held_threshold_ua(lambda light: light > threshold_ua) == pytest.approx(threshold_ua, abs=0.01)
+    found = trim.bisect_near(lambda light: light > threshold_ua, bench.BRACKET_UA, bench.RESOLUTION_UA)
+    assert found == pytest.approx(threshold_ua, abs=0.01)
 
 
 def test_no_threshold_in_range_fails():
     with pytest.raises(ValueError):
-        bench.held_threshold_ua(lambda light: light > 100.0)
+        trim.bisect_near(lambda light: light > 100.0, bench.BRACKET_UA, bench.RESOLUTION_UA)
 
 
 # LOG

@@ -1,7 +1,7 @@
 import pytest
 
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import bisect, check_core, pin_levels
+from sylrx.trim import bisect, bisect_near, check_core, pin_levels
 
 
 def test_bisect_finds_the_edge():
@@ -19,6 +19,28 @@ def test_bisect_without_a_rising_edge_fails():
         bisect(lambda current: True, -64.0, 64.0)
     with pytest.raises(ValueError):
         bisect(lambda current: current < 3.0, -64.0, 64.0)
+
+
+def test_bisect_near_searches_the_bracket_first():
+    asked = []
+
+    def high_at(current):
+        asked.append(current)
+        return current > 1.234
+
+    assert bisect_near(high_at, (0.0, 4.0), 0.01) == pytest.approx(1.234, abs=0.01)
+    assert all(0.0 <= current <= 4.0 for current in asked)
+    assert len(asked) < 12
+
+
+@pytest.mark.parametrize("edge_ua", [-9.5, 17.25])
+def test_bisect_near_falls_back_to_the_whole_span(edge_ua):
+    assert bisect_near(lambda current: current > edge_ua, (-4.0, 4.0), 0.01) == pytest.approx(edge_ua, abs=0.01)
+
+
+def test_bisect_near_without_an_edge_fails():
+    with pytest.raises(ValueError):
+        bisect_near(lambda current: False, (-4.0, 4.0))
 
 
 @pytest.fixture(scope="module")

@@ -29,6 +29,14 @@ def bisect(high_at, low_ua, high_ua, resolution_ua=RESOLUTION_UA):
     return (low_ua + high_ua) / 2
 
 
+def bisect_near(high_at, near_ua, resolution_ua=RESOLUTION_UA):
+    """bisect within near_ua (low, high) when the edge lies there, else over the whole span."""
+    try:
+        return bisect(high_at, *near_ua, resolution_ua)
+    except ValueError:
+        return bisect(high_at, -SPAN_UA, SPAN_UA, resolution_ua)
+
+
 def check_core(netlist, includes):
     """The deck must take rx_core from the sign-off netlist alone.
 
@@ -92,18 +100,32 @@ class Receiver:
         self.spice.command("op")
         return self.spice.value("v(dout)") > self.vdd / 2
 
-    def threshold_ua(self, code, half=False):
+    def threshold_ua(self, code, half=False, near_ua=None, resolution_ua=RESOLUTION_UA):
         """Input current at which dout turns high, by bisection on operating points.
 
         With the kit's HSPICE compatibility every point of a DC sweep restarts with gmin stepping,
-        so separate operating points cost the same and a bisection needs far fewer of them.
+        so separate operating points cost the same and a bisection needs far fewer of them. A
+        bracket near_ua where the edge is expected saves points, and the whole span is searched
+        when the edge is not in it.
         """
         self.set_code(code, half)
-        return bisect(self.high_at, -SPAN_UA, SPAN_UA)
+        if near_ua is None:
+            return bisect(self.high_at, -SPAN_UA, SPAN_UA, resolution_ua)
+        return bisect_near(self.high_at, near_ua, resolution_ua)
 
-    def offset_ua(self, code=0):
+    def offset_ua(self, code=0, near_ua=None, resolution_ua=RESOLUTION_UA):
         """Signed dark offset left with the code applied and the half unit off."""
-        return -self.threshold_ua(code)
+        return -self.threshold_ua(code, near_ua=near_ua, resolution_ua=resolution_ua)
+
+    def trimmed_offsets(self, temperatures, trim_celsius=27, near_ua=None, resolution_ua=RESOLUTION_UA):
+        """The code found at trim_celsius, and the offset with it held at each temperature."""
+        self.set_temperature(trim_celsius)
+        code = self.trim()
+        offsets = {}
+        for celsius in temperatures:
+            self.set_temperature(celsius)
+            offsets[celsius] = self.offset_ua(code, near_ua, resolution_ua)
+        return code, offsets
 
     def trim(self):
         """The search as trim_ctrl runs it, one operating point a trial."""
