@@ -1,3 +1,7 @@
+source [file join [file dirname [info script]] shapes.tcl]
+namespace eval dac {namespace import ::shapes::grid ::shapes::rect ::shapes::tap_strip ::shapes::tap_ring \
+    ::shapes::pin ::shapes::start}
+
 # SETTINGS
 # The top cell's script sources this file, so every name stays in namespace dac.
 namespace eval dac {
@@ -15,25 +19,12 @@ namespace eval dac {
     variable shape
     variable device
     variable wires
-    variable port_index 0
 }
 
-# PAINT HELPERS
-# Coordinates are in um and snapped to the 5 nm grid.
-proc dac::grid {value} {
-    return [expr {round($value * 200)}]i
-}
-
-proc dac::rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
+# PAINT
+# The DAC's tracks are 0.26 um wide at a tight pitch, so its vias are the narrow ones.
 proc dac::via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    shapes::via1 $x $y narrow
 }
 
 proc dac::track {y args} {
@@ -44,37 +35,6 @@ proc dac::track {y args} {
 
 proc dac::riser {x y1 y2} {
     rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-
-# A strip of taps: diffusion, contact and li, with a metal 1 rail on top
-# unless metal is 0.
-proc dac::tap_strip {diff contact x1 y1 x2 y2 {metal 1}} {
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $diff $x1 [expr {$middle - 0.25}] $x2 [expr {$middle + 0.25}]
-        rect locali [expr {$x1 + 0.1}] [expr {$middle - 0.085}] [expr {$x2 - 0.1}] [expr {$middle + 0.085}]
-        set cut [list [expr {$x1 + 0.6}] [expr {$middle - 0.085}] [expr {$x2 - 0.6}] [expr {$middle + 0.085}]]
-        set metal_rail [list [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] $y2]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $diff [expr {$middle - 0.25}] $y1 [expr {$middle + 0.25}] $y2
-        rect locali [expr {$middle - 0.085}] [expr {$y1 + 0.1}] [expr {$middle + 0.085}] [expr {$y2 - 0.1}]
-        set cut [list [expr {$middle - 0.085}] [expr {$y1 + 0.6}] [expr {$middle + 0.085}] [expr {$y2 - 0.6}]]
-        set metal_rail [list $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]]
-    }
-    rect $contact {*}$cut
-    if {$metal} {
-        rect metal1 {*}$metal_rail
-        rect mcon {*}$cut
-    }
-}
-
-# A closed ring of taps on the centre lines x1..x2, y1..y2
-proc dac::tap_ring {diff contact x1 y1 x2 y2} {
-    tap_strip $diff $contact [expr {$x1 - 0.25}] [expr {$y1 - 0.2}] [expr {$x2 + 0.25}] [expr {$y1 + 0.2}]
-    tap_strip $diff $contact [expr {$x1 - 0.25}] [expr {$y2 - 0.2}] [expr {$x2 + 0.25}] [expr {$y2 + 0.2}]
-    tap_strip $diff $contact [expr {$x1 - 0.2}] [expr {$y1 - 0.25}] [expr {$x1 + 0.2}] [expr {$y2 + 0.25}]
-    tap_strip $diff $contact [expr {$x2 - 0.2}] [expr {$y1 - 0.25}] [expr {$x2 + 0.2}] [expr {$y2 + 0.25}]
 }
 
 # DEVICES
@@ -455,23 +415,11 @@ proc dac::sign_pair {} {
     return $edge
 }
 
-# PORTS
-proc dac::port_label {name layer x1 y1 x2 y2} {
-    variable port_index
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make [incr port_index]
-}
-
 # CELL
 proc dac::draw {} {
     variable level
     variable wires [dict create]
-    variable port_index 0
-    load dac -silent
-    select top cell
-    select area
-    delete
+    start dac
 
     lassign [unit_array] x_pb x_ntap x_ptap
     set x_input [expr {$x_ptap + 0.9}]
@@ -535,14 +483,14 @@ proc dac::draw {} {
     set pins [dict get $wires pins]
     dict set pins pb [expr {-$x_pb}]
     dict set pins pc $x_pb
-    port_label ina metal2 [expr {-$x_input - 0.13}] [expr {$level(top) - 0.5}] [expr {-$x_input + 0.13}] $level(top)
-    port_label inr metal2 [expr {$x_input - 0.13}] [expr {$level(top) - 0.5}] [expr {$x_input + 0.13}] $level(top)
+    pin ina metal2 [expr {-$x_input - 0.13}] [expr {$level(top) - 0.5}] [expr {-$x_input + 0.13}] $level(top)
+    pin inr metal2 [expr {$x_input - 0.13}] [expr {$level(top) - 0.5}] [expr {$x_input + 0.13}] $level(top)
     foreach name {sign m5 m4 m3 m2 m1 m0 half pb pc} {
         set x [dict get $pins $name]
-        port_label $name metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
+        pin $name metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
     }
-    port_label vdd metal1 [expr {-$x_edge}] [expr {$level(vdd) - 0.6}] [expr {-$x_edge + 2}] [expr {$level(vdd) + 0.6}]
-    port_label vss metal1 [expr {-$x_edge}] [expr {$level(vss) - 0.6}] [expr {-$x_edge + 2}] [expr {$level(vss) + 0.6}]
+    pin vdd metal1 [expr {-$x_edge}] [expr {$level(vdd) - 0.6}] [expr {-$x_edge + 2}] [expr {$level(vdd) + 0.6}]
+    pin vss metal1 [expr {-$x_edge}] [expr {$level(vss) - 0.6}] [expr {-$x_edge + 2}] [expr {$level(vss) + 0.6}]
 
     select clear
     box values 0 0 0 0
