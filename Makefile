@@ -32,16 +32,19 @@ build/trim_ctrl.vvp: rtl/trim_ctrl.sv | build
 	iverilog -g2012 -Wall -s trim_ctrl -o $@ $<
 
 # LAYOUT
+# Each cell is drawn by its own script in a folder of its own, and its GDS is copied up to build/layout/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_CELLS := rx_core la_input la_stage cml_buf cml2cmos bias
 
-layout: build/layout/rx_core.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/rx_core.gds: $(LAYOUT_SCRIPTS)
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rx_core.tcl < /dev/null > rx_core.log 2>&1 \
-	  || { cat rx_core.log; exit 1; }
-	@test -s $@ || { cat build/layout/rx_core.log; echo "no layout written"; exit 1; }
+build/layout/%.gds: $(LAYOUT_SCRIPTS)
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/$*.log; echo "no layout written for $*"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # BENCH INPUTS
 benches: build/receive_top.vvp build/receive_stimulus.inc
@@ -74,7 +77,7 @@ datasheet: layout
 	$(PYTHON) doc/datasheet.py $(RESULTS)
 
 # BLOCK BENCHES
-BLOCK_BENCHES := dac_dc dac_ac la_stage la_chain cml_buf cml_cmos bias_op bias_startup
+BLOCK_BENCHES := dac_dc dac_ac la_input la_stage la_chain cml_buf cml_cmos bias_op bias_startup
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 blocks: netlist

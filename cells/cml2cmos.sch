@@ -114,14 +114,3 @@ N 1720 330 1760 330 {lab=vss}
 C {devices/lab_pin.sym} 1760 330 0 1 {name=l101 sig_type=std_logic lab=vss}
 N 1720 300 1760 300 {lab=vss}
 C {devices/lab_pin.sym} 1760 300 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2200 0 0 0 {name=Cw_amp m=1 value=2f}
-N 2200 -30 2200 -50 {lab=amp}
-C {devices/lab_pin.sym} 2200 -50 0 1 {name=l106 sig_type=std_logic lab=amp}
-N 2200 30 2200 50 {lab=vss}
-C {devices/lab_pin.sym} 2200 50 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 0 0 0 {name=Cw_cs m=1 value=2f}
-N 2400 -30 2400 -50 {lab=cs}
-C {devices/lab_pin.sym} 2400 -50 0 1 {name=l111 sig_type=std_logic lab=cs}
-N 2400 30 2400 50 {lab=vss}
-C {devices/lab_pin.sym} 2400 50 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {Cw_amp and Cw_cs are estimated wire loads} 2180 -100 0 0 0.25 0.25 {}

@@ -55,14 +55,3 @@ C {devices/lab_pin.sym} 260 630 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 220 600 260 600 {lab=vss}
 C {devices/lab_pin.sym} 260 600 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {20 times the nbg diode, 0.5 mA at tt. Wide for a low V_DSAT} 270 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 0 0 0 {name=Cw_outp m=1 value=5f}
-N 800 -30 800 -50 {lab=outp}
-C {devices/lab_pin.sym} 800 -50 0 1 {name=l46 sig_type=std_logic lab=outp}
-N 800 30 800 50 {lab=vss}
-C {devices/lab_pin.sym} 800 50 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 0 0 0 {name=Cw_outn m=1 value=5f}
-N 1000 -30 1000 -50 {lab=outn}
-C {devices/lab_pin.sym} 1000 -50 0 1 {name=l51 sig_type=std_logic lab=outn}
-N 1000 30 1000 50 {lab=vss}
-C {devices/lab_pin.sym} 1000 50 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {Cw_outp and Cw_outn are estimated wire loads} 780 -100 0 0 0.25 0.25 {}

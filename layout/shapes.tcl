@@ -6,7 +6,7 @@ namespace eval shapes {
     variable gencell_of
     variable port_index 0
     namespace export grid rect square segment via1 via2 via3 stack pin start write \
-        tap_strip tap_ring make put nfet fet resistor value x y at pitch strip gate first_gate \
+        tap_strip tap_ring mim make put nfet fet resistor value x y at pitch strip gate first_gate \
         gate_bar place left right top bottom pad_fill terminal strap
 }
 
@@ -94,6 +94,16 @@ proc shapes::tap_ring {diff contact x1 y1 x2 y2} {
     tap_strip $diff $contact [expr {$x1 - 0.25}] [expr {$y2 - 0.2}] [expr {$x2 + 0.25}] [expr {$y2 + 0.2}]
     tap_strip $diff $contact [expr {$x1 - 0.2}] [expr {$y1 - 0.25}] [expr {$x1 + 0.2}] [expr {$y2 + 0.25}]
     tap_strip $diff $contact [expr {$x2 - 0.2}] [expr {$y1 - 0.25}] [expr {$x2 + 0.2}] [expr {$y2 + 0.25}]
+}
+
+# CAPACITORS
+# A MIM unit with one small top-plate contact. The generator's contact covers the whole plate, and
+# Magic would count its metal 4 over the bottom plate as wiring.
+proc shapes::mim {x1 y1 x2 y2 contact_x contact_y} {
+    rect metal3 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    rect mimcap $x1 $y1 $x2 $y2
+    square mimcc $contact_x $contact_y 0.36
+    square metal4 $contact_x $contact_y 0.365
 }
 
 # CELLS AND PORTS

@@ -23,15 +23,6 @@ namespace eval tia {
     variable pair_exit {}
 }
 
-# A MIM unit with one small top-plate contact. The generator's contact covers the whole plate, and
-# Magic would count its metal 4 over the bottom plate as wiring.
-proc tia::mim {x1 y1 x2 y2 contact_x contact_y} {
-    rect metal3 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-    rect mimcap $x1 $y1 $x2 $y2
-    square mimcc $contact_x $contact_y 0.36
-    square metal4 $contact_x $contact_y 0.365
-}
-
 # THE PAIR
 # The tails are one two-finger device on the centre line, lying on its side with vss on the middle
 # strip, tr on the top strip and ta on the bottom one. MFR stands left of it and MFA right, each drain
