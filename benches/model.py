@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from sylrx import model, records, search, trim
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import CODE_PINS, check_core, pin_levels, signoff_environment
+from sylrx.trim import CODE_PINS, check_netlist, pin_levels, signoff_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 MISMATCH_SAMPLES = 30
@@ -54,7 +54,7 @@ class Bench:
         self.header = environment["header"]
         self.netlist = environment["netlist"]
         self.vdd = float(environment["vdd"])
-        check_core(self.netlist, [ROOT / "spice" / "sylrx.spice", ROOT / "spice" / "la.spice"])
+        check_netlist(self.netlist)
         self.spice = Ngspice(log)
         self.loaded = False
 
@@ -88,8 +88,8 @@ class Bench:
     # The whole macro as in the ac bench: threshold code +30 against 15 uA of light.
     def chain(self):
         self.load("chain", [
-            f".include {ROOT}/spice/sylrx.spice", f".include {ROOT}/benches/photodiode.inc", *SUPPLY,
-            "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx", "cdout dout 0 10f",
+            f".include {ROOT}/spice/rx_channel.spice", f".include {ROOT}/benches/photodiode.inc", *SUPPLY,
+            "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel", "cdout dout 0 10f",
             "iph vdd pd dc 15u ac 1", *code_sources(30)])
         levels = self.op("v(xdut.outa)", "v(xdut.outr)", "v(xdut.xla.mid1p)", "v(xdut.xla.mid1n)",
                          "v(xdut.xla.mid2p)", "v(xdut.xla.mid2n)", "v(xdut.lap)", "v(xdut.lan)")

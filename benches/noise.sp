@@ -1,5 +1,5 @@
 sylrx noise: output noise of the linear chain over its 1 MHz transimpedance
-.include $ROOT/spice/sylrx.spice
+.include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/photodiode.inc
 
 * 20 uA into ibias from a source with a 1 Mohm shunt
@@ -7,7 +7,7 @@ iref vdd ibias dc 20u
 rref vdd ibias 1meg
 
 vdd vdd 0 {vdd}
-xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx
+xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel
 cdout dout 0 10f
 
 * Threshold code +30 (15 uA) against 15 uA of light, so the chain sits at its decision point

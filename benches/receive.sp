@@ -1,5 +1,5 @@
 sylrx receive: clocked search, residual check and PRBS7 through the whole receiver and its trim logic
-.include $ROOT/spice/sylrx.spice
+.include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/build/receive_stimulus.inc
 
@@ -9,7 +9,7 @@ iref vdd ibias dc 20u
 rref vdd ibias 1meg
 
 * RECEIVER
-xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx
+xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel
 cdout dout 0 10f
 
 * TRIM LOGIC

@@ -48,7 +48,7 @@ def deck_text(header, netlist, held):
         f"sylrx sensitivity eye: one PRBS7 period at {PEAK_UA:g} uA pp with DAC code {held:+d} held",
         f".include {header}",
         f".include {netlist}",
-        f".include {trim.ROOT}/spice/sylrx.spice",
+        f".include {trim.ROOT}/spice/rx_channel.spice",
         f".include {trim.ROOT}/benches/photodiode.inc",
         "",
         "* SUPPLY AND REFERENCE",
@@ -57,7 +57,7 @@ def deck_text(header, netlist, held):
         "rref vdd ibias 1meg",
         "",
         "* RECEIVER",
-        "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx",
+        "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel",
         "cdout dout 0 10f",
         "",
         "* DAC PINS",
@@ -87,7 +87,7 @@ def check_log(log):
 
 def run_transient(environment, held):
     folder = Path(environment["dir"])
-    trim.check_core(environment["netlist"], [trim.ROOT / "spice" / "sylrx.spice", trim.ROOT / "spice" / "la.spice"])
+    trim.check_netlist(environment["netlist"])
     (folder / DECK).write_text(deck_text(environment["header"], environment["netlist"], held))
     (folder / TRACE).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, timeout=HANG_GUARD_S)

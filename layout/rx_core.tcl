@@ -1,5 +1,6 @@
 # CELLS
 # With sylrx_top set, the sourced scripts draw their cells and neither write them out nor quit.
+set core_alone [expr {![info exists ::sylrx_top]}]
 set ::sylrx_top 1
 set here [file dirname [info script]]
 source [file join $here tia_half.tcl]
@@ -15,26 +16,6 @@ namespace eval tia {
     variable mim_clearance 1.5  ;# from the input wires down to the bottom plates, 1.2 at least
     variable mim_contact 0.72   ;# top-plate contact, two by two cuts
     variable strap 2.0          ;# width of the supply straps beside the DAC
-}
-
-# The DAC's labels as drawn, each with its layer and rectangle in um
-proc tia::dac_labels {} {
-    set labels {}
-    set file [open dac.mag]
-    foreach line [split [read $file] \n] {
-        if {[lindex $line 0] eq "rlabel"} {
-            lassign $line -> layer x1 y1 x2 y2 -> name
-            dict set labels $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        }
-    }
-    close $file
-    return $labels
-}
-
-proc tia::label_rect {labels name dy} {
-    lassign [dict get $labels $name] layer x1 y1 x2 y2
-    return [list $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
 }
 
 # THE CORE
@@ -58,7 +39,7 @@ proc tia::rx_core {} {
     set half $::tia::exit
     tia_xpair tia_xpair $half
     set pair $::tia::pair_exit
-    set labels [dac_labels]
+    set labels [labels dac]
     load dac
     units internal
     select top cell
@@ -117,18 +98,22 @@ proc tia::rx_core {} {
     via3 -$x_bias $nb_y
     segment metal4 0.4 -$x_bias $nb_y -$x_bias $top
 
-    # INPUTS TO THE DAC
-    # Each input runs along the channel above the DAC to the DAC's pin at its top corner.
+    # INPUTS TO THE DAC AND THE EDGES
+    # Each input runs along the channel above the DAC to the DAC's pin at its top corner, and on to
+    # the core's side edge, ina for the photodiode and inr for an equal wire beside it.
     set y_channel [expr {$vss_bottom - $channel / 2.0}]
+    set x_vdd [expr {$dac_right + 1.5 + 1.5 * $strap}]
+    set vdd_edge [expr {$x_vdd + $strap / 2.0}]
     foreach side {-1 1} name {ina inr} {
         set x_half [expr {$side * ($shift - [dict get $half in])}]
-        lassign [label_rect $labels $name $y_dac] -> x1 y1 x2 y2
+        lassign [label_rect $labels $name 0 $y_dac] -> x1 y1 x2 y2
         set x_dac [expr {($x1 + $x2) / 2.0}]
         segment metal2 0.32 $x_half $vss_bottom $x_half $y_channel
         via2 $x_half $y_channel
         segment metal3 0.4 $x_half $y_channel $x_dac $y_channel
         via2 $x_dac $y_channel
         segment metal2 0.32 $x_dac $y_channel $x_dac [expr {($y1 + $y2) / 2.0}]
+        segment metal3 0.4 $x_dac $y_channel [expr {$side * $vdd_edge}] $y_channel
     }
 
     # REPLICA CAPACITOR
@@ -176,8 +161,6 @@ proc tia::rx_core {} {
     via3 $x_mim $y_channel
 
     # bottom plates to the vdd straps, clear of the metal 4 joints
-    set x_vdd [expr {$dac_right + 1.5 + 1.5 * $strap}]
-    set vdd_edge [expr {$x_vdd + $strap / 2.0}]
     set clear [expr {$inner + 1.5}]
     rect metal3 -$vdd_edge [expr {$y_mim - 0.7}] [expr {$x_mim - $clear}] [expr {$y_mim + 0.7}]
     rect metal3 [expr {$x_mim + $clear}] [expr {$y_mim - 0.7}] $vdd_edge [expr {$y_mim + 0.7}]
@@ -185,8 +168,8 @@ proc tia::rx_core {} {
     # SUPPLIES
     # Straps outside the DAC carry vss up from its bottom rail to the halves' rail, and vdd up to the top rail.
     set x_vss [expr {$dac_right + 1.0 + $strap / 2.0}]
-    lassign [label_rect $labels vss $y_dac] -> -> dac_vss_bottom -> dac_vss_top
-    lassign [label_rect $labels vdd $y_dac] -> -> dac_vdd_bottom -> dac_vdd_top
+    lassign [label_rect $labels vss 0 $y_dac] -> -> dac_vss_bottom -> dac_vss_top
+    lassign [label_rect $labels vdd 0 $y_dac] -> -> dac_vdd_bottom -> dac_vdd_top
     set vss_edge [expr {$x_vss + $strap / 2.0}]
     rect metal1 -$vss_edge $vss_bottom $vss_edge $vss_top
     rect metal2 -$vdd_edge $vdd_bottom -$edge $vdd_top    ;# the pair draws its own, narrower
@@ -217,8 +200,8 @@ proc tia::rx_core {} {
     set x_g [expr {$shift - $g_x}]
     set x_b [expr {$shift - [dict get $half b_x] - 1.0}]
     set x_in [expr {$shift - [dict get $half in]}]
-    pin ina metal2 [expr {-$x_in - 0.16}] $vss_bottom [expr {-$x_in + 0.16}] [expr {$vss_bottom + 0.4}]
-    pin inr metal2 [expr {$x_in - 0.16}] $vss_bottom [expr {$x_in + 0.16}] [expr {$vss_bottom + 0.4}]
+    pin ina metal3 -$vdd_edge [expr {$y_channel - 0.2}] [expr {0.4 - $vdd_edge}] [expr {$y_channel + 0.2}]
+    pin inr metal3 [expr {$vdd_edge - 0.4}] [expr {$y_channel - 0.2}] $vdd_edge [expr {$y_channel + 0.2}]
     pin outa metal2 -$vdd_edge [expr {$out_y - 0.16}] [expr {0.4 - $vdd_edge}] [expr {$out_y + 0.16}]
     pin outr metal2 [expr {$vdd_edge - 0.4}] [expr {$out_y - 0.16}] $vdd_edge [expr {$out_y + 0.16}]
     foreach name {ba br} x [list -$x_b $x_b] {
@@ -228,11 +211,11 @@ proc tia::rx_core {} {
         pin $name metal3 [expr {$x - 0.2}] [expr {$g_y - 0.2}] [expr {$x + 0.2}] [expr {$g_y + 0.2}]
     }
     foreach name {sign m5 m4 m3 m2 m1 m0 half} {
-        pin $name {*}[label_rect $labels $name $y_dac]
+        pin $name {*}[label_rect $labels $name 0 $y_dac]
     }
     pin nb metal4 [expr {-$x_bias - 0.2}] [expr {$top - 0.4}] [expr {0.2 - $x_bias}] $top
     foreach name {pb pc} {
-        pin $name {*}[label_rect $labels $name $y_dac]
+        pin $name {*}[label_rect $labels $name 0 $y_dac]
     }
     pin vg3 metal4 [expr {$x_bias - 0.2}] [expr {$top - 0.4}] [expr {$x_bias + 0.2}] $top
     pin vdd metal2 -$vdd_edge $vdd_bottom [expr {2.0 - $vdd_edge}] $vdd_top
@@ -240,8 +223,12 @@ proc tia::rx_core {} {
 
     select clear
     box values 0 0 0 0
-    write rx_core
+    save rx_core
 }
 
-tia::rx_core
-quit -noprompt
+# STANDALONE RUN
+if {$core_alone} {
+    tia::rx_core
+    tia::write rx_core
+    quit -noprompt
+}

@@ -5,7 +5,7 @@ namespace eval shapes {
     variable geom {}
     variable gencell_of
     variable port_index 0
-    namespace export grid rect square segment via1 via2 via3 stack pin start write \
+    namespace export grid rect square segment via1 via2 via3 stack pin labels label_rect start write \
         tap_strip tap_ring mim make put nfet fet resistor value x y at pitch strip gate first_gate \
         gate_bar place left right top bottom pad_fill terminal strap
 }
@@ -113,6 +113,27 @@ proc shapes::pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make [incr port_index]
+}
+
+# The labels of a saved cell, each with its layer and rectangle in um
+proc shapes::labels {cell} {
+    set labels {}
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "rlabel"} {
+            lassign $line -> layer x1 y1 x2 y2 -> name
+            dict set labels $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $file
+    return $labels
+}
+
+# A label's layer and rectangle, moved by dx and dy
+proc shapes::label_rect {labels name dx dy} {
+    lassign [dict get $labels $name] layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 # An empty cell to draw in, also when an older copy is on disk

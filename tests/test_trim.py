@@ -1,7 +1,7 @@
 import pytest
 
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import bisect, bisect_near, check_core, pin_levels
+from sylrx.trim import DRAWN, bisect, bisect_near, check_netlist, pin_levels
 
 
 def test_bisect_finds_the_edge():
@@ -71,30 +71,31 @@ def test_ngspice_faults_raise(spice, tmp_path_factory):
         spice.load(tmp_path_factory.mktemp("missing") / "none.sp")
 
 
-CORE = ".subckt rx_core ina inr vdd vss\nr1 ina inr 1k\n.ends rx_core\n"
+DRAWN_CELLS = "".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n" for cell in DRAWN)
+CHANNEL = ".subckt rx_channel ina vdd vss\nxcore ina inr vdd vss rx_core\n.ends\n"
 
 
-def test_core_from_the_netlist_passes(tmp_path):
+def test_drawn_cells_from_the_netlist_pass(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CORE)
-    own = tmp_path / "sylrx.spice"
-    own.write_text(".subckt sylrx ina vdd vss\nxcore ina inr vdd vss rx_core\n.ends\n")
-    check_core(netlist, [own])
+    netlist.write_text(DRAWN_CELLS)
+    own = tmp_path / "rx_channel.spice"
+    own.write_text(CHANNEL)
+    check_netlist(netlist, [own])
 
 
 @pytest.mark.parametrize("netlist_text, own_text", [
-    ("* no core\n", ""),
-    (CORE + CORE, ""),
-    (CORE, CORE),
-    (CORE, ".SUBCKT tia_half in out a b g s nb vg3 vdd vss\n.ends\n"),
-], ids=["missing", "twice", "schematic_core_included", "schematic_half_included"])
-def test_a_second_or_missing_core_fails(tmp_path, netlist_text, own_text):
+    (DRAWN_CELLS.replace(".subckt bias", ".subckt bias_other"), CHANNEL),
+    (DRAWN_CELLS + ".SUBCKT la_stage a b\n.ends\n", CHANNEL),
+    (DRAWN_CELLS, CHANNEL + ".subckt cml2cmos inp inn dout nb vdd vss\n.ends\n"),
+    (DRAWN_CELLS, ".SUBCKT tia_half in out a b g s nb vg3 vdd vss\n.ends\n"),
+], ids=["missing", "twice", "schematic_cell_included", "schematic_half_included"])
+def test_a_second_or_missing_drawn_cell_fails(tmp_path, netlist_text, own_text):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text)
-    own = tmp_path / "sylrx.spice"
+    own = tmp_path / "rx_channel.spice"
     own.write_text(own_text)
     with pytest.raises(SimulationError):
-        check_core(netlist, [own])
+        check_netlist(netlist, [own])
 
 
 def test_pin_levels_of_signed_codes():

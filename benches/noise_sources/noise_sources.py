@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
 from sylrx import noise_sources
-from sylrx.trim import check_core, signoff_environment
+from sylrx.trim import check_netlist, signoff_environment
 
 ROOT = Path(__file__).resolve().parents[2]
 BAND_HZ = (1e3, 10e9)
@@ -15,12 +15,12 @@ SPOT_HZ = (45e6, 55e6)
 DECK = """sylrx noise sources: every device's share of the noise at the decision
 .include {header}
 .include {netlist}
-.include {root}/spice/sylrx.spice
+.include {root}/spice/rx_channel.spice
 .include {root}/benches/photodiode.inc
 iref vdd ibias dc 20u
 rref vdd ibias 1meg
 vdd vdd 0 {{vdd}}
-xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx
+xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel
 cdout dout 0 10f
 iph vdd pd dc 15u ac 1
 vsign sign 0 0
@@ -49,7 +49,7 @@ print all > spot.txt
 def main():
     environment = signoff_environment()
     folder = Path(environment["dir"])
-    check_core(environment["netlist"], [ROOT / "spice" / "sylrx.spice", ROOT / "spice" / "la.spice"])
+    check_netlist(environment["netlist"])
     (folder / "sources.sp").write_text(DECK.format(
         header=environment["header"], netlist=environment["netlist"], root=ROOT,
         band_start=BAND_HZ[0], band_stop=BAND_HZ[1], spot_start=SPOT_HZ[0], spot_stop=SPOT_HZ[1]))

@@ -37,22 +37,29 @@ def bisect_near(high_at, near_ua, resolution_ua=RESOLUTION_UA):
         return bisect(high_at, -SPAN_UA, SPAN_UA, resolution_ua)
 
 
-def check_core(netlist, includes):
-    """The deck must take rx_core from the sign-off netlist alone.
+# The drawn cells, which every command bench takes from the sign-off netlist, and the core's own leaves
+DRAWN = ("rx_core", "la_input", "la_stage", "cml_buf", "cml2cmos", "bias")
+CORE_LEAVES = ("tia_half", "tia_xpair", "dac")
+OWN_INCLUDES = (ROOT / "spice" / "rx_channel.spice", ROOT / "spice" / "la.spice")
+
+
+def check_netlist(netlist, includes=OWN_INCLUDES):
+    """The deck must take every drawn cell from the sign-off netlist alone.
 
     ngspice simulates the first definition of a subcircuit and ignores a later one with only a
-    warning, so a schematic core left in the project's own includes would hide the extracted one.
+    warning, so a schematic copy left in the project's own includes would hide the extracted one.
     """
     def defines(path, cell):
         lines = Path(path).read_text().lower().splitlines()
         return sum(1 for line in lines if line.split()[:2] == [".subckt", cell])
 
-    if defines(netlist, "rx_core") != 1:
-        raise SimulationError(f"{netlist} must define rx_core exactly once")
+    for cell in DRAWN:
+        if defines(netlist, cell) != 1:
+            raise SimulationError(f"{netlist} must define {cell} exactly once")
     for path in includes:
-        for cell in ("rx_core", "tia_half", "tia_xpair", "dac"):
+        for cell in DRAWN + CORE_LEAVES:
             if defines(path, cell):
-                raise SimulationError(f"{path} holds a schematic {cell}; the core must come from the netlist")
+                raise SimulationError(f"{path} holds a schematic {cell}; the drawn cells must come from the netlist")
 
 
 class Receiver:
@@ -60,19 +67,19 @@ class Receiver:
 
     def __init__(self, folder, header, netlist, vdd, log=None):
         self.vdd = float(vdd)
-        check_core(netlist, [ROOT / "spice" / "sylrx.spice", ROOT / "spice" / "la.spice"])
+        check_netlist(netlist)
         deck = Path(folder) / "trim.sp"
         deck.write_text("\n".join([
             "sylrx trim at dc",
             f".include {header}",
             f".include {netlist}",
-            f".include {ROOT}/spice/sylrx.spice",
+            f".include {ROOT}/spice/rx_channel.spice",
             f".include {ROOT}/benches/photodiode.inc",
             "iref vdd ibias dc 20u",
             "rref vdd ibias 1meg",
             "vdd vdd 0 {vdd}",
             "itest 0 ina dc 0",
-            "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 sylrx",
+            "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel",
             "cdout dout 0 10f",
             *[f"v{name} {name} 0 0" for name in CODE_PINS],
             ".end",
