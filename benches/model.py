@@ -38,8 +38,6 @@ DRIFT_SAMPLES = 10
 DRIFT_SEED_OFFSET = 500          # past the block samples' seeds
 TRIM_TEMPERATURE = 27
 DRIFT_TEMPERATURES = (-40, 125)
-DRIFT_BRACKET_UA = 4.0
-DRIFT_RESOLUTION_UA = 0.01
 
 # every run biases the macro the same way: 20 uA into ibias from a source with a 1 Mohm shunt
 SUPPLY = ["vdd vdd 0 {vdd}", "iref vdd ibias dc 20u", "rref vdd ibias 1meg"]
@@ -243,7 +241,7 @@ def drift_sample(environment, sample):
         receiver = trim.Receiver(folder, mismatch, environment["netlist"], environment["vdd"], log)
         # the code was trimmed, so the offset is searched near zero first
         code, held = receiver.trimmed_offsets(DRIFT_TEMPERATURES, TRIM_TEMPERATURE,
-                                              (-DRIFT_BRACKET_UA, DRIFT_BRACKET_UA), DRIFT_RESOLUTION_UA)
+                                              trim.NEAR_TRIMMED_UA, trim.COARSE_RESOLUTION_UA)
         offsets = {str(celsius): value for celsius, value in held.items()}
     (folder / "drift.json").write_text(json.dumps({"sample": sample, "seed": seed, "code": code, "offsets_ua": offsets}))
 

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from sylrx import search
-from sylrx.trim import Receiver, signoff_environment
+from sylrx.trim import NEAR_TRIMMED_UA, Receiver, signoff_environment
 
 
 def main():
@@ -13,19 +13,17 @@ def main():
         receiver = Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"], log)
         offset = receiver.offset_ua(0)
         code = receiver.trim()
-        residual = receiver.offset_ua(code)
-
-        # full scale of each sign, from the threshold shift between code 0 and the ends
-        full_positive = receiver.threshold_ua(search.CODE_MAX) + offset
-        full_negative = receiver.threshold_ua(search.CODE_MIN) + offset
+        residual = receiver.offset_ua(code, NEAR_TRIMMED_UA)
+        full_positive = receiver.full_scale_ua(search.CODE_MAX, offset)
+        full_negative = receiver.full_scale_ua(search.CODE_MIN, offset)
 
     print(f"offset_ua = {offset:.4f}")
     print(f"code = {code}")
     print(f"ideal_code = {search.ideal_code(offset)}")
     print(f"residual_signed_ua = {residual:.4f}")
     print(f"residual_ua = {abs(residual):.4f}")
-    print(f"dac_full_scale_positive_ua = {full_positive:.3f}")
-    print(f"dac_full_scale_negative_ua = {full_negative:.3f}")
+    print(f"dac_full_scale_positive_ua = {full_positive:.2f}")
+    print(f"dac_full_scale_negative_ua = {full_negative:.2f}")
 
 
 if __name__ == "__main__":

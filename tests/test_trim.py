@@ -1,7 +1,7 @@
 import pytest
 
 from sylrx.ngspice import Ngspice, SimulationError
-from sylrx.trim import DRAWN, bisect, bisect_near, check_netlist, pin_levels
+from sylrx.trim import DRAWN, Receiver, bisect, bisect_near, check_netlist, pin_levels
 
 
 def test_bisect_finds_the_edge():
@@ -103,3 +103,36 @@ def test_pin_levels_of_signed_codes():
     assert pin_levels(-37, True) == [1, 1, 0, 0, 1, 0, 1, 1]
     with pytest.raises(ValueError):
         pin_levels(64, False)
+
+
+class StubReceiver(Receiver):
+    """Receiver whose threshold at each code is a known line, with no ngspice behind it."""
+
+    def __init__(self, lsb_ua, offset_ua):
+        self.lsb_ua = lsb_ua
+        self.offset_ua_value = offset_ua
+        self.code = 0
+        self.points = 0
+
+    def set_code(self, code, half):
+        self.code = code
+
+    def high_at(self, current_ua):
+        self.points += 1
+        return current_ua > self.code * self.lsb_ua - self.offset_ua_value
+
+
+@pytest.mark.parametrize("code, lsb_ua, offset_ua", [
+    (63, 0.5, 2.0), (-63, 0.5, 2.0), (63, 0.5, -3.0), (63, 0.47, 0.0), (-63, 0.53, 1.0),
+], ids=["positive", "negative", "negative_offset", "low_gain", "high_gain"])
+def test_full_scale_is_the_shift_from_code_zero(code, lsb_ua, offset_ua):
+    receiver = StubReceiver(lsb_ua, offset_ua)
+    assert receiver.full_scale_ua(code, offset_ua) == pytest.approx(code * lsb_ua, abs=0.01)
+
+
+def test_full_scale_outside_its_bracket_searches_the_span():
+    receiver = StubReceiver(0.3, 0.0)
+    assert receiver.full_scale_ua(63, 0.0) == pytest.approx(18.9, abs=0.01)
+    near = StubReceiver(0.5, 0.0)
+    near.full_scale_ua(63, 0.0)
+    assert near.points < receiver.points

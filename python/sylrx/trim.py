@@ -7,6 +7,13 @@ from sylrx.ngspice import Ngspice, SimulationError
 ROOT = Path(__file__).resolve().parents[2]
 SPAN_UA = 64.0
 RESOLUTION_UA = 0.002
+
+# A trimmed offset lies within NEAR_TRIMMED_UA and a DAC end within FULL_SCALE_SPREAD_UA of its ideal
+# level. Each bracket only saves operating points, because a search that finds no edge in it goes on
+# over the whole span. The drift and the full scales need no step finer than COARSE_RESOLUTION_UA.
+NEAR_TRIMMED_UA = (-4.0, 4.0)
+FULL_SCALE_SPREAD_UA = 4.0
+COARSE_RESOLUTION_UA = 0.01
 CODE_PINS = ["sign", "m5", "m4", "m3", "m2", "m1", "m0", "half"]
 
 
@@ -119,6 +126,12 @@ class Receiver:
         if near_ua is None:
             return bisect(self.high_at, -SPAN_UA, SPAN_UA, resolution_ua)
         return bisect_near(self.high_at, near_ua, resolution_ua)
+
+    def full_scale_ua(self, code, offset_ua):
+        """Threshold shift that an end code makes, against the dark offset at code 0."""
+        ideal = code * search.LSB_UA - offset_ua
+        near = (ideal - FULL_SCALE_SPREAD_UA, ideal + FULL_SCALE_SPREAD_UA)
+        return self.threshold_ua(code, near_ua=near, resolution_ua=COARSE_RESOLUTION_UA) + offset_ua
 
     def offset_ua(self, code=0, near_ua=None, resolution_ua=RESOLUTION_UA):
         """Signed dark offset left with the code applied and the half unit off."""
