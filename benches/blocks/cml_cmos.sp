@@ -60,7 +60,9 @@ meas tran xr1 when d1=0 rise=4
 meas tran xf1 when d1=0 fall=4
 meas tran or1 when v(dout1)=$&half rise=1 from=$&xr1
 meas tran of1 when v(dout1)=$&half fall=1 from=$&xf1
-meas tran or1b when v(dout1)=$&half rise=1 from=$&or1 td=100p
+* ngspice drops td when from is given, so the next edge is searched from a later start
+let next1 = or1 + 100p
+meas tran or1b when v(dout1)=$&half rise=1 from=$&next1
 let tpr1 = (or1 - xr1) * 1e12
 let tpf1 = (of1 - xf1) * 1e12
 let period1 = or1b - or1
@@ -75,7 +77,9 @@ meas tran xr2 when d2=0 rise=4
 meas tran xf2 when d2=0 fall=4
 meas tran or2 when v(dout2)=$&half rise=1 from=$&xr2
 meas tran of2 when v(dout2)=$&half fall=1 from=$&xf2
-meas tran or2b when v(dout2)=$&half rise=1 from=$&or2 td=100p
+* ngspice drops td when from is given, so the next edge is searched from a later start
+let next2 = or2 + 100p
+meas tran or2b when v(dout2)=$&half rise=1 from=$&next2
 let tpr2 = (or2 - xr2) * 1e12
 let tpf2 = (of2 - xf2) * 1e12
 let period2 = or2b - or2
