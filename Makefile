@@ -43,7 +43,7 @@ build/trim_ctrl.vvp: rtl/trim_ctrl.sv | build
 # Each cell is drawn by its own script in a folder of its own, and its GDS is copied up to build/layout/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
-LAYOUT_CELLS := rx_core la_input la_stage cml_buf cml2cmos bias
+LAYOUT_CELLS := rx_core la_input la_stage cml_buf cml2cmos bias rx_channel
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

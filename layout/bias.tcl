@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] shapes.tcl]
 namespace eval bias {
     namespace import ::shapes::grid ::shapes::rect ::shapes::square ::shapes::segment ::shapes::via1 \
-        ::shapes::via2 ::shapes::via3 ::shapes::stack ::shapes::pin ::shapes::start ::shapes::write \
+        ::shapes::via2 ::shapes::via3 ::shapes::stack ::shapes::jump ::shapes::pin ::shapes::start ::shapes::write \
         ::shapes::tap_strip ::shapes::tap_ring ::shapes::x ::shapes::y
 }
 
@@ -318,12 +318,6 @@ proc bias::rise {x y1 y2} {
     via2 $x $y2
 }
 
-# Metal 2 to metal 4 at a point, with metal 3 enough for its area rule
-proc bias::jump {x y} {
-    via2 $x $y
-    via3 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
-}
 
 # Metal 3 track from x1 to x2 at height y
 proc bias::track {y x1 x2} {

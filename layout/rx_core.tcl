@@ -194,11 +194,26 @@ proc tia::rx_core {} {
     segment metal2 0.32 -$vdd_edge $out_y -$outer $out_y
     segment metal2 0.32 $outer $out_y $vdd_edge $out_y
 
-    # PORTS
+    # GATE LINES
+    # Each M1 gate runs on metal 4 between the rows to a pin just below b's, where the level above
+    # joins them, so that the loop bench's break keeps the line's load on the gate side. The line
+    # passes below the nb track and the nb and vg3 risers.
     set b_y [dict get $half b]
     lassign [dict get $half g] g_x g_y
     set x_g [expr {$shift - $g_x}]
     set x_b [expr {$shift - [dict get $half b_x] - 1.0}]
+    set y_run [expr {min($nb_y, $vg3_y) - 0.8}]
+    set y_gate [expr {$b_y - 0.8}]
+    foreach side {-1 1} {
+        set xg [expr {$side * $x_g}]
+        set xb [expr {$side * $x_b}]
+        via3 $xg $g_y
+        segment metal4 0.4 $xg $g_y $xg $y_run
+        segment metal4 0.4 $xg $y_run $xb $y_run
+        segment metal4 0.4 $xb $y_run $xb [expr {$y_gate - 0.2}]
+    }
+
+    # PORTS
     set x_in [expr {$shift - [dict get $half in]}]
     pin ina metal3 -$vdd_edge [expr {$y_channel - 0.2}] [expr {0.4 - $vdd_edge}] [expr {$y_channel + 0.2}]
     pin inr metal3 [expr {$vdd_edge - 0.4}] [expr {$y_channel - 0.2}] $vdd_edge [expr {$y_channel + 0.2}]
@@ -207,8 +222,8 @@ proc tia::rx_core {} {
     foreach name {ba br} x [list -$x_b $x_b] {
         pin $name metal3 [expr {$x - 0.2}] [expr {$b_y - 0.2}] [expr {$x + 0.2}] [expr {$b_y + 0.2}]
     }
-    foreach name {ga gr} x [list -$x_g $x_g] {
-        pin $name metal3 [expr {$x - 0.2}] [expr {$g_y - 0.2}] [expr {$x + 0.2}] [expr {$g_y + 0.2}]
+    foreach name {ga gr} x [list -$x_b $x_b] {
+        pin $name metal4 [expr {$x - 0.2}] [expr {$y_gate - 0.4}] [expr {$x + 0.2}] $y_gate
     }
     foreach name {sign m5 m4 m3 m2 m1 m0 half} {
         pin $name {*}[label_rect $labels $name 0 $y_dac]

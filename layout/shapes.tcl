@@ -5,7 +5,7 @@ namespace eval shapes {
     variable geom {}
     variable gencell_of
     variable port_index 0
-    namespace export grid rect square segment via1 via2 via3 stack pin labels label_rect start write \
+    namespace export grid rect square segment via1 via2 via3 stack jump pin labels label_rect start write \
         tap_strip tap_ring mim make put nfet fet resistor value x y at pitch strip gate first_gate \
         gate_bar place left right top bottom pad_fill terminal strap
 }
@@ -63,6 +63,13 @@ proc shapes::via3 {x y} {
 proc shapes::stack {x y} {
     via1 $x $y
     via2 $x $y
+}
+
+# Metal 2 to metal 4, with metal 3 long enough for its minimum area
+proc shapes::jump {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
 }
 
 # TAPS
@@ -157,7 +164,10 @@ proc shapes::write {cell} {
             if {$child ni $cells} {lappend cells $child}
         }
     }
-    writeall force {*}$cells
+    # Magic takes at most 2048 characters a command, so the cells are written a few at a time.
+    for {set i 0} {$i < [llength $cells]} {incr i 20} {
+        writeall force {*}[lrange $cells $i [expr {$i + 19}]]
+    }
     load $cell
     gds write $cell
 }

@@ -1,6 +1,10 @@
-bias cell start-up on supply ramps of 1 us and 100 us, with the LA, cml_buf and cml2cmos tails on nbg
+bias cell start-up on supply ramps of 1 us and slow_ramp, with the LA, cml_buf and cml2cmos tails on nbg
 
 .include $ROOT/spice/la.spice
+
+* The slow ramp is 100 us in the block runs; the bias configuration's row sets a shorter one
+.param slow_ramp=100u
+.csparam slow_ramp={slow_ramp}
 
 * Every copy has its own bias cell, reference and blocks. The reference current ramps with its supply.
 * The ref copy starts from its operating point at full supply and gives the values to compare with.
@@ -30,8 +34,8 @@ xbuf_fast lap_fast lan_fast bp_fast bn_fast nbg_fast vdd_fast 0 cml_buf
 xc2c_fast bp_fast bn_fast dout_fast nbg_fast vdd_fast 0 cml2cmos
 
 * SLOW COPY
-vslow vdd_slow 0 pwl(0 0 100u {vdd})
-iref_slow vdd_slow ibias_slow pwl(0 0 100u 20u)
+vslow vdd_slow 0 pwl(0 0 {slow_ramp} {vdd})
+iref_slow vdd_slow ibias_slow pwl(0 0 {slow_ramp} 20u)
 rref_slow vdd_slow ibias_slow 1meg
 xbias_slow ibias_slow nb_slow pb_slow pc_slow vg3_slow nbg_slow vdd_slow 0 bias
 rtop_slow vdd_slow cm_slow 4.5k
@@ -55,7 +59,7 @@ xbuf_zero lap_zero lan_zero bp_zero bn_zero nbg_zero vdd_zero 0 cml_buf
 xc2c_zero bp_zero bn_zero dout_zero nbg_zero vdd_zero 0 cml2cmos
 .ic v(xbias_zero.ncore)=0 v(xbias_zero.pcore)={vdd} v(nbg_zero)=0
 
-.tran 10n 103u
+.tran 10n {slow_ramp + 3u}
 
 .control
 save v(nbg_ref) v(nbg_fast) v(nbg_slow) i(vm_ref) i(vm_fast) i(vm_slow) v(xbias_fast.kick) v(xbias_slow.kick)
@@ -77,19 +81,22 @@ echo "startup_1us_core_ratio = $&core_fast"
 echo "startup_1us_kick_v = $&kick_fast_v"
 
 * AFTER THE SLOW RAMP
-meas tran la_ref2_a find i(vm_ref) at=102u
-meas tran la_slow_a find i(vm_slow) at=102u
-meas tran rs_ref2_v find v(xbias_ref.rs0) at=102u
-meas tran rs_slow_v find v(xbias_slow.rs0) at=102u
-meas tran kick_slow_v find v(xbias_slow.kick) at=102u
+let ramp_us = slow_ramp * 1e6
+echo "startup_slow_ramp_us = $&ramp_us"
+let t_slow = slow_ramp + 2u
+meas tran la_ref2_a find i(vm_ref) at=$&t_slow
+meas tran la_slow_a find i(vm_slow) at=$&t_slow
+meas tran rs_ref2_v find v(xbias_ref.rs0) at=$&t_slow
+meas tran rs_slow_v find v(xbias_slow.rs0) at=$&t_slow
+meas tran kick_slow_v find v(xbias_slow.kick) at=$&t_slow
 let ratio_slow = la_slow_a / la_ref2_a
 let core_slow = rs_slow_v / rs_ref2_v
 let la_slow = la_slow_a * 1e3
 let la_ref = la_ref2_a * 1e3
-echo "startup_100us_la_ma = $&la_slow"
-echo "startup_100us_la_ratio = $&ratio_slow"
-echo "startup_100us_core_ratio = $&core_slow"
-echo "startup_100us_kick_v = $&kick_slow_v"
+echo "startup_slow_la_ma = $&la_slow"
+echo "startup_slow_la_ratio = $&ratio_slow"
+echo "startup_slow_core_ratio = $&core_slow"
+echo "startup_slow_kick_v = $&kick_slow_v"
 echo "startup_ref_la_ma = $&la_ref"
 
 * FROM ZERO CURRENT
