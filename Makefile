@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice) build/rx_core.spice build/rx_channel.spice
 PYTHON ?= python3
 
-.PHONY: all setup netlist rtl benches layout blocks crossed crossed-schematic noise-sources signoff test typical datasheet clean
+.PHONY: all setup netlist rtl benches layout extracted blocks crossed crossed-schematic noise-sources signoff test typical datasheet clean
 
-all: netlist rtl benches layout
+all: netlist rtl benches layout extracted
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -53,6 +53,24 @@ build/layout/%.gds: $(LAYOUT_SCRIPTS)
 	  || { cat $*.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/$*.log; echo "no layout written for $*"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# SIMULATED NETLISTS
+# signoff extracts each drawn block from its own configuration, and the parallel fingers and units of
+# that netlist are merged into one instance each for the macro's benches.
+DRAWN := rx_core la_input la_stage cml_buf cml2cmos bias
+EXTRACT_CONFIG_rx_core := signoff/sylrx_core.toml
+
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+.PRECIOUS: build/extracted/%.spice
+
+build/extracted/%.spice: build/layout/%.gds build/%.spice
+	signoff extract $(or $(EXTRACT_CONFIG_$*),signoff/$*.toml) $* > build/layout/$*.extract.log 2>&1 \
+	  || { cat build/layout/$*.extract.log; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice python/sylrx/merge.py
+	@mkdir -p build/merged
+	PYTHONPATH=python $(PYTHON) -m sylrx.merge $< $@
 
 # BENCH INPUTS
 benches: build/receive_top.vvp build/receive_stimulus.inc

@@ -11,19 +11,15 @@ def main():
     environment = signoff_environment()
     with open(Path(environment["dir"]) / "trim_dc.log", "w") as log:
         receiver = Receiver(environment["dir"], environment["header"], environment["netlist"], environment["vdd"], log)
-        offset = receiver.offset_ua(0)
         code = receiver.trim()
+        offset = receiver.untrimmed_offset_ua(code)
         residual = receiver.offset_ua(code, NEAR_TRIMMED_UA)
-        full_positive = receiver.full_scale_ua(search.CODE_MAX, offset)
-        full_negative = receiver.full_scale_ua(search.CODE_MIN, offset)
 
     print(f"offset_ua = {offset:.4f}")
     print(f"code = {code}")
     print(f"ideal_code = {search.ideal_code(offset)}")
     print(f"residual_signed_ua = {residual:.4f}")
     print(f"residual_ua = {abs(residual):.4f}")
-    print(f"dac_full_scale_positive_ua = {full_positive:.2f}")
-    print(f"dac_full_scale_negative_ua = {full_negative:.2f}")
 
 
 if __name__ == "__main__":

@@ -106,20 +106,32 @@ def test_pin_levels_of_signed_codes():
 
 
 class StubReceiver(Receiver):
-    """Receiver whose threshold at each code is a known line, with no ngspice behind it."""
+    """Receiver whose threshold at each code and temperature is a known line, with no ngspice behind it."""
 
-    def __init__(self, lsb_ua, offset_ua):
+    def __init__(self, lsb_ua, offset_ua, drift_ua_per_c=0.0, trimmed_code=0):
         self.lsb_ua = lsb_ua
         self.offset_ua_value = offset_ua
+        self.drift = drift_ua_per_c
+        self.trimmed_code = trimmed_code
         self.code = 0
+        self.celsius = 27
         self.points = 0
 
     def set_code(self, code, half):
         self.code = code
 
+    def set_temperature(self, celsius):
+        self.celsius = celsius
+
+    def trim(self):
+        return self.trimmed_code
+
+    def offset_at(self, celsius):
+        return self.offset_ua_value + self.drift * (celsius - 27)
+
     def high_at(self, current_ua):
         self.points += 1
-        return current_ua > self.code * self.lsb_ua - self.offset_ua_value
+        return current_ua > self.code * self.lsb_ua - self.offset_at(self.celsius)
 
 
 @pytest.mark.parametrize("code, lsb_ua, offset_ua", [
@@ -136,3 +148,27 @@ def test_full_scale_outside_its_bracket_searches_the_span():
     near = StubReceiver(0.5, 0.0)
     near.full_scale_ua(63, 0.0)
     assert near.points < receiver.points
+
+
+@pytest.mark.parametrize("offset_ua, code", [(3.1, 6), (-7.4, -15), (3.1, -20), (40.0, 63)],
+                         ids=["positive", "negative", "code_far_off", "beyond_the_dac"])
+def test_untrimmed_offset_near_the_code(offset_ua, code):
+    receiver = StubReceiver(0.5, offset_ua)
+    assert receiver.untrimmed_offset_ua(code) == pytest.approx(offset_ua, abs=0.004)
+
+
+TEMPERATURES = [-40, -15, 10, 27, 50, 75, 100, 125]
+
+
+@pytest.mark.parametrize("drift", [0.004, -0.004, 0.03], ids=["rising", "falling", "steeper_than_the_follow"])
+def test_following_offsets_match_the_fixed_bracket(drift):
+    fixed = StubReceiver(0.5, 0.2, drift, trimmed_code=0)
+    followed = StubReceiver(0.5, 0.2, drift, trimmed_code=0)
+    code, expected = fixed.trimmed_offsets(TEMPERATURES, 27, (-4.0, 4.0), 0.01)
+    _, offsets = followed.trimmed_offsets(TEMPERATURES, 27, (-4.0, 4.0), 0.01, 0.5)
+    assert list(offsets) == TEMPERATURES
+    for celsius in TEMPERATURES:
+        assert offsets[celsius] == pytest.approx(fixed.offset_at(celsius), abs=0.01)
+        assert offsets[celsius] == pytest.approx(expected[celsius], abs=0.01)
+    if abs(drift) < 0.01:
+        assert followed.points < fixed.points

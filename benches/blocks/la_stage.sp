@@ -8,12 +8,12 @@ rref vdd ibias 1meg
 xbias ibias nb pb pc vg3 nbg vdd 0 bias
 
 * SOURCE
-* The first stage sees the TIA outputs, about 1.2 kohm each, at a common mode 0.45 V below vdd.
-vcm cm 0 {vdd-0.45}
+* A stage sees the one before it, 750 ohm each side at a common mode 0.2 V below vdd.
+vcm cm 0 {vdd-0.2}
 vdp sp cm dc 0 ac 0.5
 vdn sn cm dc 0 ac -0.5
-rsp sp inp 1.2k
-rsn sn inn 1.2k
+rsp sp inp 750
+rsn sn inn 750
 
 * DEVICE AND LOAD
 xdut inp inn outp outn nbg vdd_dut 0 la_stage

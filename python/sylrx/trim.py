@@ -8,12 +8,18 @@ ROOT = Path(__file__).resolve().parents[2]
 SPAN_UA = 64.0
 RESOLUTION_UA = 0.002
 
+# BRACKETS
 # A trimmed offset lies within NEAR_TRIMMED_UA and a DAC end within FULL_SCALE_SPREAD_UA of its ideal
 # level. Each bracket only saves operating points, because a search that finds no edge in it goes on
 # over the whole span. The drift and the full scales need no step finer than COARSE_RESOLUTION_UA.
 NEAR_TRIMMED_UA = (-4.0, 4.0)
 FULL_SCALE_SPREAD_UA = 4.0
 COARSE_RESOLUTION_UA = 0.01
+
+# A search ends within NEAR_CODE_UA of the offset that it cancels, and the offset moves by less than
+# FOLLOW_UA between neighbouring temperatures of the drift bench.
+NEAR_CODE_UA = 1.0
+FOLLOW_UA = 0.5
 CODE_PINS = ["sign", "m5", "m4", "m3", "m2", "m1", "m0", "half"]
 
 
@@ -137,15 +143,29 @@ class Receiver:
         """Signed dark offset left with the code applied and the half unit off."""
         return -self.threshold_ua(code, near_ua=near_ua, resolution_ua=resolution_ua)
 
-    def trimmed_offsets(self, temperatures, trim_celsius=27, near_ua=None, resolution_ua=RESOLUTION_UA):
-        """The code found at trim_celsius, and the offset with it held at each temperature."""
+    def untrimmed_offset_ua(self, code):
+        """Dark offset at code 0, searched first near the level that the trimmed code cancels."""
+        level = -code * search.LSB_UA
+        return self.offset_ua(0, near_ua=(level - NEAR_CODE_UA, level + NEAR_CODE_UA))
+
+    def trimmed_offsets(self, temperatures, trim_celsius=27, near_ua=None, resolution_ua=RESOLUTION_UA,
+                        follow_ua=None):
+        """The code found at trim_celsius, and the offset with it held at each temperature.
+
+        With follow_ua, the temperatures are taken outward from trim_celsius, and each offset is
+        searched first within follow_ua of the one at the nearest temperature already read.
+        """
         self.set_temperature(trim_celsius)
         code = self.trim()
         offsets = {}
-        for celsius in temperatures:
+        for celsius in sorted(temperatures, key=lambda value: abs(value - trim_celsius)):
+            near = near_ua
+            if follow_ua is not None and offsets:
+                nearest = offsets[min(offsets, key=lambda value: abs(value - celsius))]
+                near = (-nearest - follow_ua, -nearest + follow_ua)
             self.set_temperature(celsius)
-            offsets[celsius] = self.offset_ua(code, near_ua, resolution_ua)
-        return code, offsets
+            offsets[celsius] = self.offset_ua(code, near, resolution_ua)
+        return code, {celsius: offsets[celsius] for celsius in temperatures}
 
     def trim(self):
         """The search as trim_ctrl runs it, one operating point a trial."""
