@@ -55,25 +55,25 @@ C {devices/lab_pin.sym} 260 630 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 220 600 260 600 {lab=vss}
 C {devices/lab_pin.sym} 260 600 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {20 times the nbg diode, 0.5 mA at tt. Wide for a low V_DSAT} 270 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 N 1100 -30 1100 -50 {lab=inp}
 C {devices/lab_pin.sym} 1100 -50 0 1 {name=l_C1t sig_type=std_logic lab=inp}
 N 1100 30 1100 50 {lab=inn}
 C {devices/lab_pin.sym} 1100 50 0 1 {name=l_C1b sig_type=std_logic lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 N 1300 -30 1300 -50 {lab=inn}
 C {devices/lab_pin.sym} 1300 -50 0 1 {name=l_C2t sig_type=std_logic lab=inn}
 N 1300 30 1300 50 {lab=inp}
 C {devices/lab_pin.sym} 1300 50 0 1 {name=l_C2b sig_type=std_logic lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 N 1100 270 1100 250 {lab=outp}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l_C3t sig_type=std_logic lab=outp}
 N 1100 330 1100 350 {lab=outn}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l_C3b sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 N 1300 270 1300 250 {lab=outn}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l_C4t sig_type=std_logic lab=outn}
 N 1300 330 1300 350 {lab=outp}
 C {devices/lab_pin.sym} 1300 350 0 1 {name=l_C4b sig_type=std_logic lab=outp}
 T {BAND SHAPING} 1100 -200 0 0 0.4 0.4 {}
-T {C1 and C2 across the inputs set the TIA output pole with R_D1, and C3 and C4 across the outputs set the third pole with R_L. Both pairs are anti-parallel, so each node sees one top and one bottom plate. The poles follow the R and C corners} 1100 -160 0 0 0.2 0.2 {}
+T {C1 and C2 across the inputs set the TIA output pole with R_D1, and C3 and C4 across the outputs set the third pole with R_L. Both pairs are anti-parallel, so each node sees one top and one bottom plate. The poles follow the R and C corners. The sizes count the drawn wiring of the four nodes, about 10 fF each} 1100 -160 0 0 0.2 0.2 {}

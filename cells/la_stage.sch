@@ -11,15 +11,15 @@ C {devices/opin.sym} -400 120 0 0 {name=p_outn lab=outn}
 C {devices/ipin.sym} -400 160 0 0 {name=p_nb lab=nb}
 C {devices/iopin.sym} -400 200 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=3 L=5.1 model=res_high_po spiceprefix=X mult=1}
 N 0 -30 0 -50 {lab=vdd}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l2 sig_type=std_logic lab=vdd}
 N 0 30 0 50 {lab=outn}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l4 sig_type=std_logic lab=outn}
 N -20 0 -60 0 {lab=vss}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {R_L about 750 ohm. The same unit makes R_S in the bias cell, so gm R_L tracks. 3 um wide and 17 um2, because the first stage's load mismatch is divided only by R_D1 at the input} 70 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=3 L=5.68 model=res_high_po spiceprefix=X mult=1}
+T {R_L about 690 ohm, a tenth shorter than the R_S unit of the bias cell, whose material and width it shares, so gm R_L still tracks. Short enough that the drawn stage keeps its pole at 2.1 GHz at ss_hot} 70 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=3 L=5.1 model=res_high_po spiceprefix=X mult=1}
 N 400 -30 400 -50 {lab=vdd}
 C {devices/lab_pin.sym} 400 -50 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 400 30 400 50 {lab=outp}
@@ -35,7 +35,7 @@ N 20 330 60 330 {lab=tail}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l21 sig_type=std_logic lab=tail}
 N 20 300 60 300 {lab=vss}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {lvt at about the current density of the bias cell core. Low V_GS keeps the tail saturated at 0.95 V input. W=30 L=0.2 halves the offset of the second stage against W=20 L=0.15 and keeps the stage's pole at 2.6 GHz (tt)} 70 260 0 0 0.2 0.2 {}
+T {lvt at about the current density of the bias cell core. Low V_GS keeps the tail saturated at 0.95 V input. W=30 L=0.2 halves the offset of the second stage against W=20 L=0.15 and keeps the drawn stage's pole at 2.5 GHz (tt)} 70 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.2 W=30 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 420 270 460 270 {lab=outp}
 C {devices/lab_pin.sym} 460 270 0 1 {name=l27 sig_type=std_logic lab=outp}

@@ -6,8 +6,8 @@ namespace eval la {namespace import ::shapes::*}
 # for the drawing, so every name stays in namespace la.
 namespace eval la {
     variable stage_size {
-        R1 {w 3 l 5.68}
-        R2 {w 3 l 5.68}
+        R1 {w 3 l 5.1}
+        R2 {w 3 l 5.1}
         M1 {w 30 l 0.2 nf 6}
         M2 {w 30 l 0.2 nf 6}
         M3 {w 100 l 0.5 nf 10}
