@@ -55,22 +55,22 @@ C {devices/lab_pin.sym} 260 630 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 220 600 260 600 {lab=vss}
 C {devices/lab_pin.sym} 260 600 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {20 times the nbg diode, 0.5 mA at tt. Wide for a low V_DSAT} 270 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 N 1100 -30 1100 -50 {lab=inp}
 C {devices/lab_pin.sym} 1100 -50 0 1 {name=l_C1t sig_type=std_logic lab=inp}
 N 1100 30 1100 50 {lab=inn}
 C {devices/lab_pin.sym} 1100 50 0 1 {name=l_C1b sig_type=std_logic lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 N 1300 -30 1300 -50 {lab=inn}
 C {devices/lab_pin.sym} 1300 -50 0 1 {name=l_C2t sig_type=std_logic lab=inn}
 N 1300 30 1300 50 {lab=inp}
 C {devices/lab_pin.sym} 1300 50 0 1 {name=l_C2b sig_type=std_logic lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 N 1100 270 1100 250 {lab=outp}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l_C3t sig_type=std_logic lab=outp}
 N 1100 330 1100 350 {lab=outn}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l_C3b sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C4 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 N 1300 270 1300 250 {lab=outn}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l_C4t sig_type=std_logic lab=outn}
 N 1300 330 1300 350 {lab=outp}
