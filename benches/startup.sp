@@ -39,6 +39,10 @@ cforcebr br 0 1a ic={vdd}
 
 vlevel level 0 {vdd}
 
+* Trapezoidal integration rings on the slow pole of the tails' bias line at 10 ns steps, and leaves
+* millivolts on the chain ahead of its 1 uA step, so the runs integrate by Gear.
+.options method=gear
+
 .control
 save v(xcore.aa) v(xcore.ar) v(ba) v(br) v(outa) v(outr) v(bufp) v(bufn) i(vchain) v(level)
 
