@@ -16,6 +16,8 @@ OUT = "build/crossed"
 BLOCK_BENCHES = ["dac_dc", "la_stage", "la_chain", "cml_buf", "cml_cmos", "bias_op", "bias_startup"]
 MACRO_BENCHES = ["ac", "loop", "startup"]
 FIRST = ["startup", "bias_startup"]  # the longest runs start first
+# bias_op reads branch currents by device name, which only the schematic keeps
+SCHEMATIC_BENCHES = ["bias_op"]
 WORKERS = 6
 TIMEOUT_S = 45 * 60
 
@@ -170,6 +172,7 @@ def table(runs, rows, corners, benches):
 # RUNS
 def simulate(bench, corner, schematic):
     out = f"{OUT}/{bench}.{corner}"
+    schematic = schematic or bench in SCHEMATIC_BENCHES
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out] + ["--schematic"] * schematic
     # signoff runs ngspice below it, so a run that hangs is ended as a whole process group
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)

@@ -19,13 +19,28 @@ The locked corners of sylrx tie slow process to 1.62 V and high resistor and cap
 
 ## Running them
 
-`make crossed-schematic` runs `python3 benches/crossed/run.py --schematic`, and `make crossed` runs it without `--schematic`, so that a cell given a layout in `benches/crossed/crossed.toml` is simulated from its extraction. Neither target is part of CI.
+`make crossed-schematic` runs `python3 benches/crossed/run.py --schematic`, and `make crossed` runs it without `--schematic`, so that a cell given a layout in `benches/crossed/crossed.toml` is simulated from its merged extraction. bias_op always runs on the schematic, because it reads branch currents by device name. Neither target is part of CI.
 
 The configuration holds the five corners, the rows of ac, loop and startup with the specification's limits, and the cells of `signoff/sylrx.toml`. It also lists dac on its own, because dac_dc drives the DAC without the rest of rx_core. It does not include the locked limits file, because the locked corners would then run as well.
 
 Each of the ten benches runs once at each crossing through `signoff sim`, six runs at a time. The script reads every `name = number` line of each run's deck and post-processing logs, judges the figures that have a row, and writes `build/crossed/table.md`. A run that signoff voids, that prints nothing, or that prints a figure without a value is marked FAILED with its reason. The script exits with 1 after any failed run or missed row. Each run keeps its folder in `build/crossed/BENCH.CORNER`, with signoff's printout beside it in `BENCH.CORNER.log`.
 
 ## Summary
+
+The latest run is `make crossed` with every block drawn and simulated from its merged extraction (`doc/notes/extracted_cpu.md`), la_stage's loads a tenth shorter and la_input's MIM pairs at 2.1 and 2.4 um. bias_op runs on the schematic, because it reads branch currents by device name. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
+
+| Row (limit) | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
+|---|---|---|---|---|---|
+| Transimpedance, dBohm (>= 74) | 78.5 | 79.0 | 94.1 | 88.4 | 82.7 |
+| Bandwidth, MHz (>= 350) | 548 | 510 | 389 | 404 | 565 |
+| Peaking, dB (<= 1.5) | 0 | 0 | 0 | 0 | 0 |
+| Loop phase margin, deg (>= 45) | 81.8 | 88.6 | 50.9 | 68.0 | 72.5 |
+| Start-up memory, mV (<= 2) | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| Start-up step ratio (>= 0.8) | 0.998 | 0.999 | 0.965 | 0.988 | 0.997 |
+
+ff_cold_highrc keeps the least loop margin and the least bandwidth. The drawn gate lines and blocks take 2 deg of margin there (52.9 to 50.9 deg), and the bandwidth stays at 389 MHz, 11 % over the row, because la_input's MIM pairs were resized for the drawn wiring. The transimpedance is 0.4 to 1.7 dB lower than with rx_core alone drawn, from la_stage's shorter loads. These runs take each block from its own extraction, so they leave out the wires between the blocks, which cost the drawn channel 3 % of bandwidth at ss_hot.
+
+## Summary with rx_core alone drawn
 
 The latest run is `make crossed` on the resized input stage (M3 in moderate inversion, the M_F pair degenerated at DC, the band shaped in la_input, the larger second LA stages), with rx_core extracted from its layout and the other blocks schematic. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
 
@@ -271,9 +286,7 @@ No failures.
 
 ## Extracted table
 
-From `make crossed` on the resized input stage, as written to `build/crossed/table.md`.
-
-Crossed corners on the configured netlists, 50 runs in 1.4 min.
+From `make crossed` with every block drawn, as written to `build/crossed/table.md`.
 
 | Bench | Figure | Limit | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
 |---|---|---|---|---|---|---|---|
@@ -322,66 +335,66 @@ Crossed corners on the configured netlists, 50 runs in 1.4 min.
 | dac_dc | vsd_unit_min |  | 0.61596 | 0.62132 | 0.49149 | 0.54062 | 0.54062 |
 | dac_dc | vsd_cascode_min |  | 0.42924 | 0.44845 | 0.95621 | 0.71896 | 0.71896 |
 | la_stage | run | | ok | ok | ok | ok | ok |
-| la_stage | stage_in_cm_v |  | 1.17 | 1.17 | 1.53 | 1.35 | 1.35 |
-| la_stage | stage_out_cm_v |  | 1.4003 | 1.4128 | 1.7792 | 1.6028 | 1.6022 |
-| la_stage | stage_idd_ma |  | 0.6522 | 0.61053 | 0.4807 | 0.46223 | 0.61569 |
-| la_stage | stage_gain_db |  | 7.6187 | 7.4578 | 10.498 | 9.2859 | 8.5691 |
-| la_stage | stage_f3_hz |  | 3.0167e+09 | 3.0663e+09 | 2.3533e+09 | 2.3184e+09 | 3.1358e+09 |
-| la_stage | stage_gain |  | 2.404 | 2.3599 | 3.349 | 2.9127 | 2.682 |
-| la_stage | stage_bw_ghz |  | 3.0167 | 3.0663 | 2.3533 | 2.3184 | 3.1358 |
-| la_stage | stage_out_cm095_v |  | 1.4139 | 1.4218 | 1.7975 | 1.6164 | 1.6168 |
-| la_stage | stage_idd_cm095_ma |  | 0.61195 | 0.58421 | 0.43667 | 0.43035 | 0.57038 |
-| la_stage | stage_gain_cm095_db |  | 7.2919 | 7.1966 | 9.9738 | 8.8667 | 8.1704 |
-| la_stage | stage_f3_cm095_hz |  | 2.9953e+09 | 3.0458e+09 | 2.3013e+09 | 2.2869e+09 | 3.0973e+09 |
-| la_stage | stage_gain_cm095 |  | 2.3152 | 2.29 | 3.1528 | 2.7755 | 2.5616 |
-| la_stage | stage_bw_cm095_ghz |  | 2.9953 | 3.0458 | 2.3013 | 2.2869 | 3.0973 |
+| la_stage | stage_in_cm_v |  | 1.42 | 1.42 | 1.78 | 1.6 | 1.6 |
+| la_stage | stage_out_cm_v |  | 1.4187 | 1.4235 | 1.7865 | 1.6151 | 1.6152 |
+| la_stage | stage_idd_ma |  | 0.65248 | 0.63225 | 0.50529 | 0.4729 | 0.62742 |
+| la_stage | stage_gain_db |  | 6.9352 | 7.0082 | 10.161 | 8.7701 | 8.0314 |
+| la_stage | stage_f3_hz |  | 2.86e+09 | 2.9042e+09 | 2.2423e+09 | 2.2065e+09 | 2.9721e+09 |
+| la_stage | stage_gain |  | 2.2221 | 2.2409 | 3.2213 | 2.7447 | 2.521 |
+| la_stage | stage_bw_ghz |  | 2.86 | 2.9042 | 2.2423 | 2.2065 | 2.9721 |
+| la_stage | stage_out_cm095_v |  | 1.437 | 1.4376 | 1.8091 | 1.6326 | 1.6334 |
+| la_stage | stage_idd_cm095_ma |  | 0.59315 | 0.58691 | 0.44627 | 0.42803 | 0.56559 |
+| la_stage | stage_gain_cm095_db |  | 6.4781 | 6.5982 | 9.5038 | 8.206 | 7.5129 |
+| la_stage | stage_f3_cm095_hz |  | 2.8194e+09 | 2.8633e+09 | 2.1745e+09 | 2.1603e+09 | 2.916e+09 |
+| la_stage | stage_gain_cm095 |  | 2.1082 | 2.1375 | 2.9867 | 2.5722 | 2.3749 |
+| la_stage | stage_bw_cm095_ghz |  | 2.8194 | 2.8633 | 2.1745 | 2.1603 | 2.916 |
 | la_chain | run | | ok | ok | ok | ok | ok |
-| la_chain | la_out_cm_v |  | 1.3935 | 1.4067 | 1.7736 | 1.5972 | 1.5968 |
-| la_chain | la_idd_ma |  | 1.9996 | 1.8681 | 1.469 | 1.4135 | 1.8818 |
-| la_chain | buf_out_cm_v |  | 1.2858 | 1.3001 | 1.6662 | 1.4967 | 1.4931 |
-| la_chain | la_gain_db |  | 22.906 | 22.625 | 31.738 | 27.961 | 25.68 |
-| la_chain | la_f3_hz |  | 1.1845e+09 | 1.1914e+09 | 8.4489e+08 | 8.3609e+08 | 1.2293e+09 |
-| la_chain | la_gain |  | 13.974 | 13.528 | 38.626 | 25.005 | 19.23 |
-| la_chain | la_bw_ghz |  | 1.1845 | 1.1914 | 0.84489 | 0.83609 | 1.2293 |
-| la_chain | la_buf_gain_db |  | 20.087 | 19.738 | 31.917 | 26.919 | 23.913 |
-| la_chain | la_buf_f3_hz |  | 1.1675e+09 | 1.1783e+09 | 8.3727e+08 | 8.265e+08 | 1.213e+09 |
-| la_chain | la_buf_bw_ghz |  | 1.1676 | 1.1783 | 0.83727 | 0.8265 | 1.213 |
-| la_chain | la_gain_cm095_db |  | 22.625 | 22.394 | 31.113 | 27.543 | 25.282 |
-| la_chain | la_f3_cm095_hz |  | 1.1826e+09 | 1.1893e+09 | 8.402e+08 | 8.334e+08 | 1.2263e+09 |
-| la_chain | la_gain_cm095 |  | 13.528 | 13.174 | 35.946 | 23.831 | 18.37 |
+| la_chain | la_out_cm_v |  | 1.4187 | 1.4234 | 1.7863 | 1.6148 | 1.6149 |
+| la_chain | la_idd_ma |  | 1.9368 | 1.8772 | 1.5017 | 1.4069 | 1.8668 |
+| la_chain | buf_out_cm_v |  | 1.2959 | 1.2981 | 1.6587 | 1.4977 | 1.4952 |
+| la_chain | la_gain_db |  | 21.232 | 21.553 | 31.036 | 26.731 | 24.452 |
+| la_chain | la_f3_hz |  | 1.1342e+09 | 1.1395e+09 | 8.2592e+08 | 8.1857e+08 | 1.1756e+09 |
+| la_chain | la_gain |  | 11.524 | 11.957 | 35.627 | 21.704 | 16.695 |
+| la_chain | la_bw_ghz |  | 1.1342 | 1.1395 | 0.82592 | 0.81857 | 1.1757 |
+| la_chain | la_buf_gain_db |  | 18.369 | 18.802 | 31.463 | 25.777 | 22.782 |
+| la_chain | la_buf_f3_hz |  | 1.1143e+09 | 1.1227e+09 | 8.1313e+08 | 8.0444e+08 | 1.1548e+09 |
+| la_chain | la_buf_bw_ghz |  | 1.1143 | 1.1227 | 0.81313 | 0.80444 | 1.1548 |
+| la_chain | la_gain_cm095_db |  | 20.95 | 21.323 | 30.413 | 26.31 | 24.052 |
+| la_chain | la_f3_cm095_hz |  | 1.1326e+09 | 1.1376e+09 | 8.2155e+08 | 8.1619e+08 | 1.1729e+09 |
+| la_chain | la_gain_cm095 |  | 11.156 | 11.646 | 33.162 | 20.678 | 15.943 |
 | cml_buf | run | | ok | ok | ok | ok | ok |
 | cml_buf | buf_in_cm_v |  | 1.42 | 1.42 | 1.78 | 1.6 | 1.6 |
-| cml_buf | buf_out_cm_v |  | 1.2848 | 1.2997 | 1.666 | 1.4966 | 1.493 |
-| cml_buf | buf_idd_ma |  | 1.2138 | 1.136 | 0.89306 | 0.85693 | 1.1405 |
-| cml_buf | buf_out_cm_below_vdd_v |  | 0.33518 | 0.32031 | 0.31405 | 0.30343 | 0.30701 |
-| cml_buf | buf_gain_db |  | -2.8128 | -2.8894 | 0.17992 | -1.0415 | -1.7661 |
-| cml_buf | buf_loss_5ghz_db |  | -0.15526 | -0.15244 | -0.25602 | -0.22684 | -0.17637 |
-| cml_buf | buf_gain |  | 0.72337 | 0.71702 | 1.0209 | 0.88701 | 0.81601 |
+| cml_buf | buf_out_cm_v |  | 1.2958 | 1.2982 | 1.6589 | 1.4982 | 1.4956 |
+| cml_buf | buf_idd_ma |  | 1.1739 | 1.1413 | 0.91309 | 0.85241 | 1.1308 |
+| cml_buf | buf_out_cm_below_vdd_v |  | 0.32415 | 0.3218 | 0.3211 | 0.30183 | 0.30439 |
+| cml_buf | buf_gain_db |  | -2.8628 | -2.7498 | 0.42702 | -0.95698 | -1.6712 |
+| cml_buf | buf_loss_5ghz_db |  | -0.26276 | -0.25983 | -0.40599 | -0.39695 | -0.26762 |
+| cml_buf | buf_gain |  | 0.71921 | 0.72864 | 1.0504 | 0.89568 | 0.82498 |
 | cml_cmos | run | | ok | ok | ok | ok | ok |
-| cml_cmos | in1_max |  | 0.021361 | 0.021126 | 0.03067 | 0.026537 | 0.024238 |
-| cml_cmos | in1_min |  | -0.020983 | -0.020793 | -0.029665 | -0.025852 | -0.023632 |
-| cml_cmos | in2_max |  | 0.087357 | 0.085403 | 0.11195 | 0.10009 | 0.094893 |
-| cml_cmos | in2_min |  | -0.085994 | -0.084167 | -0.10878 | -0.097964 | -0.092664 |
-| cml_cmos | c2c_in_pp_50_mv |  | 42.344 | 41.919 | 60.334 | 52.389 | 47.871 |
-| cml_cmos | c2c_in_pp_200_mv |  | 173.35 | 169.57 | 220.73 | 198.05 | 187.56 |
-| cml_cmos | xr1 |  | 1.3092e-08 | 1.3092e-08 | 1.3094e-08 | 1.3094e-08 | 1.3092e-08 |
-| cml_cmos | xf1 |  | 1.5092e-08 | 1.5092e-08 | 1.5094e-08 | 1.5094e-08 | 1.5092e-08 |
-| cml_cmos | or1 |  | 1.369e-08 | 1.354e-08 | 1.343e-08 | 1.3542e-08 | 1.3519e-08 |
-| cml_cmos | of1 |  | 1.5574e-08 | 1.5565e-08 | 1.5533e-08 | 1.5605e-08 | 1.554e-08 |
-| cml_cmos | or1b |  | 1.769e-08 | 1.754e-08 | 1.7431e-08 | 1.7542e-08 | 1.752e-08 |
-| cml_cmos | c2c_tpd_rise_50_ps |  | 598.41 | 448.38 | 336 | 448.01 | 427.5 |
-| cml_cmos | c2c_tpd_fall_50_ps |  | 482.62 | 473.01 | 438.4 | 510.87 | 448.26 |
-| cml_cmos | c2c_duty_50_pct |  | 47.102 | 50.616 | 52.555 | 51.562 | 50.516 |
-| cml_cmos | xr2 |  | 1.3091e-08 | 1.3091e-08 | 1.3093e-08 | 1.3093e-08 | 1.3091e-08 |
-| cml_cmos | xf2 |  | 1.5091e-08 | 1.5092e-08 | 1.5093e-08 | 1.5093e-08 | 1.5091e-08 |
-| cml_cmos | or2 |  | 1.3496e-08 | 1.3414e-08 | 1.3341e-08 | 1.3413e-08 | 1.3398e-08 |
-| cml_cmos | of2 |  | 1.5468e-08 | 1.5451e-08 | 1.5456e-08 | 1.55e-08 | 1.5432e-08 |
-| cml_cmos | or2b |  | 1.7497e-08 | 1.7414e-08 | 1.7341e-08 | 1.7414e-08 | 1.7399e-08 |
-| cml_cmos | c2c_tpd_rise_200_ps |  | 405.24 | 322.61 | 247.89 | 320.36 | 307.35 |
-| cml_cmos | c2c_tpd_fall_200_ps |  | 376.73 | 359.49 | 362.39 | 407.16 | 340.23 |
-| cml_cmos | c2c_duty_200_pct |  | 49.287 | 50.924 | 52.866 | 52.169 | 50.822 |
-| cml_cmos | c2c_idd_a |  | 0.00078904 | 0.00075912 | 0.00058864 | 0.00056566 | 0.00074907 |
-| cml_cmos | c2c_idd_ma |  | 0.78904 | 0.75912 | 0.58864 | 0.56566 | 0.74907 |
+| cml_cmos | in1_max |  | 0.021278 | 0.02149 | 0.0316 | 0.026851 | 0.024549 |
+| cml_cmos | in1_min |  | -0.02083 | -0.021087 | -0.030402 | -0.026059 | -0.023825 |
+| cml_cmos | in2_max |  | 0.08641 | 0.08661 | 0.11504 | 0.10065 | 0.095448 |
+| cml_cmos | in2_min |  | -0.084799 | -0.085165 | -0.11134 | -0.098151 | -0.092834 |
+| cml_cmos | c2c_in_pp_50_mv |  | 42.108 | 42.577 | 62.002 | 52.91 | 48.374 |
+| cml_cmos | c2c_in_pp_200_mv |  | 171.21 | 171.78 | 226.38 | 198.8 | 188.28 |
+| cml_cmos | xr1 |  | 1.3101e-08 | 1.3102e-08 | 1.3104e-08 | 1.3104e-08 | 1.3101e-08 |
+| cml_cmos | xf1 |  | 1.5101e-08 | 1.5102e-08 | 1.5104e-08 | 1.5104e-08 | 1.5101e-08 |
+| cml_cmos | or1 |  | 1.381e-08 | 1.3636e-08 | 1.3508e-08 | 1.3645e-08 | 1.3612e-08 |
+| cml_cmos | of1 |  | 1.5711e-08 | 1.5684e-08 | 1.5628e-08 | 1.5727e-08 | 1.5651e-08 |
+| cml_cmos | or1b |  | 1.7811e-08 | 1.7637e-08 | 1.7509e-08 | 1.7646e-08 | 1.7613e-08 |
+| cml_cmos | c2c_tpd_rise_50_ps |  | 709.17 | 534.85 | 403.33 | 541.31 | 510.48 |
+| cml_cmos | c2c_tpd_fall_50_ps |  | 609.76 | 582.03 | 523.74 | 623.37 | 549.85 |
+| cml_cmos | c2c_duty_50_pct |  | 47.509 | 51.178 | 53.002 | 52.038 | 50.978 |
+| cml_cmos | xr2 |  | 1.3101e-08 | 1.3101e-08 | 1.3103e-08 | 1.3103e-08 | 1.3101e-08 |
+| cml_cmos | xf2 |  | 1.5101e-08 | 1.5101e-08 | 1.5103e-08 | 1.5103e-08 | 1.5101e-08 |
+| cml_cmos | or2 |  | 1.3588e-08 | 1.3488e-08 | 1.3402e-08 | 1.3492e-08 | 1.3469e-08 |
+| cml_cmos | of2 |  | 1.5561e-08 | 1.5535e-08 | 1.5525e-08 | 1.5584e-08 | 1.5507e-08 |
+| cml_cmos | or2b |  | 1.7588e-08 | 1.7488e-08 | 1.7403e-08 | 1.7493e-08 | 1.7469e-08 |
+| cml_cmos | c2c_tpd_rise_200_ps |  | 486.78 | 386.55 | 299 | 388.89 | 368.3 |
+| cml_cmos | c2c_tpd_fall_200_ps |  | 460.11 | 433.53 | 421.88 | 480.79 | 406.37 |
+| cml_cmos | c2c_duty_200_pct |  | 49.331 | 51.174 | 53.072 | 52.293 | 50.95 |
+| cml_cmos | c2c_idd_a |  | 0.00076891 | 0.00076493 | 0.00060422 | 0.00056662 | 0.0007464 |
+| cml_cmos | c2c_idd_ma |  | 0.76891 | 0.76493 | 0.60422 | 0.56662 | 0.7464 |
 | bias_op | run | | ok | ok | ok | ok | ok |
 | bias_op | bias_nb_ua |  | 19.978 | 20.622 | 21.32 | 20.591 | 20.591 |
 | bias_op | bias_core_ua |  | 32.721 | 31.553 | 22.626 | 22.276 | 29.817 |
@@ -402,67 +415,68 @@ Crossed corners on the configured netlists, 50 runs in 1.4 min.
 | bias_op | bias_pc_v |  | 0.39003 | 0.52416 | 0.8098 | 0.57775 | 0.57775 |
 | bias_op | bias_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
 | bias_startup | run | | ok | ok | ok | ok | ok |
-| bias_startup | la_ref_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
-| bias_startup | la_fast_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
-| bias_startup | rs_ref_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
-| bias_startup | rs_fast_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
-| bias_startup | kick_fast_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_1us_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
+| bias_startup | la_ref_a |  | 0.0019411 | 0.001881 | 0.0014991 | 0.0014069 | 0.0018669 |
+| bias_startup | la_fast_a |  | 0.0019411 | 0.001881 | 0.0014991 | 0.0014069 | 0.0018669 |
+| bias_startup | rs_ref_v |  | 0.1066 | 0.105 | 0.093501 | 0.093091 | 0.093849 |
+| bias_startup | rs_fast_v |  | 0.1066 | 0.105 | 0.093501 | 0.093091 | 0.093849 |
+| bias_startup | kick_fast_v |  | 0.01122 | 0.013297 | 0.027826 | 0.019428 | 0.016355 |
+| bias_startup | startup_1us_la_ma |  | 1.9411 | 1.881 | 1.4991 | 1.4069 | 1.8668 |
 | bias_startup | startup_1us_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
 | bias_startup | startup_1us_core_ratio |  | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | startup_1us_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | la_ref2_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
-| bias_startup | la_slow_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
-| bias_startup | rs_ref2_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
-| bias_startup | rs_slow_v |  | 0.10972 | 0.10517 | 0.092172 | 0.093606 | 0.094708 |
-| bias_startup | kick_slow_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_100us_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
-| bias_startup | startup_100us_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | startup_100us_core_ratio |  | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | startup_100us_kick_v |  | 0.011046 | 0.013289 | 0.027997 | 0.019335 | 0.016253 |
-| bias_startup | startup_ref_la_ma |  | 2.0041 | 1.8719 | 1.4664 | 1.4135 | 1.8818 |
-| bias_startup | la_zero_a |  | 0.0020041 | 0.0018719 | 0.0014664 | 0.0014135 | 0.0018817 |
+| bias_startup | startup_1us_kick_v |  | 0.01122 | 0.013297 | 0.027826 | 0.019428 | 0.016355 |
+| bias_startup | startup_slow_ramp_us |  | 100 | 100 | 100 | 100 | 100 |
+| bias_startup | la_ref2_a |  | 0.0019411 | 0.001881 | 0.0014991 | 0.0014069 | 0.0018669 |
+| bias_startup | la_slow_a |  | 0.0019411 | 0.001881 | 0.0014991 | 0.0014069 | 0.0018669 |
+| bias_startup | rs_ref2_v |  | 0.1066 | 0.105 | 0.093501 | 0.093091 | 0.093849 |
+| bias_startup | rs_slow_v |  | 0.1066 | 0.105 | 0.093501 | 0.093091 | 0.093849 |
+| bias_startup | kick_slow_v |  | 0.01122 | 0.013297 | 0.027826 | 0.019428 | 0.016355 |
+| bias_startup | startup_slow_la_ma |  | 1.9411 | 1.881 | 1.4991 | 1.4069 | 1.8668 |
+| bias_startup | startup_slow_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
+| bias_startup | startup_slow_core_ratio |  | 1 | 1 | 1 | 1 | 1 |
+| bias_startup | startup_slow_kick_v |  | 0.01122 | 0.013297 | 0.027826 | 0.019428 | 0.016355 |
+| bias_startup | startup_ref_la_ma |  | 1.9411 | 1.881 | 1.4991 | 1.4069 | 1.8668 |
+| bias_startup | la_zero_a |  | 0.0019411 | 0.001881 | 0.0014991 | 0.0014069 | 0.0018669 |
 | bias_startup | startup_zero_la_ratio |  | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | startup_zero_s |  | 1.271e-08 | 1.0515e-08 | 5.0255e-09 | 7.8369e-09 | 7.8247e-09 |
-| bias_startup | startup_zero_ns |  | 12.71 | 10.515 | 5.0255 | 7.8369 | 7.8247 |
+| bias_startup | startup_zero_s |  | 1.409e-08 | 1.1582e-08 | 5.3495e-09 | 8.5069e-09 | 8.4872e-09 |
+| bias_startup | startup_zero_ns |  | 14.09 | 11.582 | 5.3495 | 8.5069 | 8.4872 |
 | ac | run | | ok | ok | ok | ok | ok |
-| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 80.177 | 79.908 | 94.539 | 89.586 | 83.82 |
-| ac | bw_mhz (bandwidth) | at least 350 MHz | 553.76 | 515.56 | 389.36 | 403.92 | 573.43 |
+| ac | zt_dbohm (transimpedance) | at least 74 dBohm | 78.463 | 78.971 | 94.085 | 88.444 | 82.69 |
+| ac | bw_mhz (bandwidth) | at least 350 MHz | 548.11 | 510.1 | 389.32 | 404.34 | 564.69 |
 | ac | peaking_db (peaking) | at most 1.5 dB | 0 | 0 | 0 | 0 | 0 |
-| ac | f3db |  | 5.5376e+08 | 5.1556e+08 | 3.8936e+08 | 4.0392e+08 | 5.7343e+08 |
-| ac | zt_max |  | 80.177 | 79.908 | 94.539 | 89.586 | 83.82 |
+| ac | f3db |  | 5.4811e+08 | 5.101e+08 | 3.8932e+08 | 4.0434e+08 | 5.6469e+08 |
+| ac | zt_max |  | 78.463 | 78.971 | 94.085 | 88.444 | 82.69 |
 | loop | run | | ok | ok | ok | ok | ok |
-| loop | pm_deg (loop_phase_margin) | at least 45 deg | 82.802 | 89.604 | 52.911 | 69.951 | 74.055 |
-| loop | gain_db |  | 9.951 | 9.8857 | 17.726 | 15.028 | 12.726 |
-| loop | fu_diff |  | 7.4632e+08 | 7.1838e+08 | 2.1779e+09 | 1.2624e+09 | 1.2396e+09 |
-| loop | phase_diff |  | -97.198 | -90.396 | -127.09 | -110.05 | -105.95 |
-| loop | gain_cm_db |  | 9.7431 | 9.3571 | 17.126 | 14.651 | 12.421 |
-| loop | fu_cm |  | 1.9782e+08 | 1.9502e+08 | 5.2826e+08 | 3.6894e+08 | 3.4389e+08 |
-| loop | phase_cm |  | -59.37 | -60.068 | -95.533 | -85.586 | -72.424 |
-| loop | fu_diff_mhz |  | 746.33 | 718.38 | 2177.9 | 1262.4 | 1239.6 |
-| loop | fu_cm_mhz |  | 197.82 | 195.02 | 528.26 | 368.94 | 343.89 |
-| loop | pm_diff_deg |  | 82.802 | 89.604 | 52.911 | 69.951 | 74.055 |
-| loop | pm_cm_deg |  | 120.63 | 119.93 | 84.467 | 94.414 | 107.58 |
+| loop | pm_deg (loop_phase_margin) | at least 45 deg | 81.754 | 88.623 | 50.939 | 68.049 | 72.49 |
+| loop | gain_db |  | 9.9416 | 9.8865 | 17.712 | 15.015 | 12.72 |
+| loop | fu_diff |  | 7.4206e+08 | 7.1532e+08 | 2.1258e+09 | 1.2506e+09 | 1.2321e+09 |
+| loop | phase_diff |  | -98.247 | -91.377 | -129.06 | -111.95 | -107.51 |
+| loop | gain_cm_db |  | 9.7253 | 9.3454 | 17.106 | 14.633 | 12.409 |
+| loop | fu_cm |  | 2.1173e+08 | 2.0755e+08 | 5.4273e+08 | 3.8457e+08 | 3.6426e+08 |
+| loop | phase_cm |  | -61.894 | -62.18 | -98.899 | -89.152 | -75.833 |
+| loop | fu_diff_mhz |  | 742.06 | 715.32 | 2125.8 | 1250.6 | 1232.1 |
+| loop | fu_cm_mhz |  | 211.74 | 207.54 | 542.73 | 384.57 | 364.26 |
+| loop | pm_diff_deg |  | 81.754 | 88.623 | 50.939 | 68.049 | 72.49 |
+| loop | pm_cm_deg |  | 118.11 | 117.82 | 81.102 | 90.848 | 104.17 |
 | startup | run | | ok | ok | ok | ok | ok |
-| startup | memory_mv (startup_latch) | at most 2 mV | 0.02 | 0.02 | 0.16 | 0.08 | 0.03 |
-| startup | step_ratio (startup_stick) | at least 0.8 | 0.99773 | 0.99974 | 0.99813 | 0.99539 | 1.0019 |
-| startup | worst_tia_step |  | 0.99773 | 0.99974 | 0.99813 | 0.99539 | 1.0019 |
-| startup | worst_chain_step |  | 0.99836 | 1.0018 | 0.99916 | 1.0067 | 1.0154 |
-| startup | chain_current_ratio |  | 0.99975 | 1 | 0.99979 | 0.99804 | 0.99946 |
-| startup | b_active_op_v |  | 1.2249 | 1.191 | 1.3524 | 1.3492 | 1.2372 |
-| startup | b_replica_op_v |  | 1.2249 | 1.191 | 1.3524 | 1.3492 | 1.2372 |
-| startup | tia_ac |  | 1006.4 | 1013.7 | 1342.5 | 1351.4 | 982.96 |
-| startup | chain_ac |  | 10271 | 9938.6 | 53454 | 30195 | 15589 |
-| startup | run_aa |  | 1.0879 | 1.0495 to 1.0496 | 1.1623 to 1.1624 | 1.0672 | 1.1997 |
-| startup | run_ar |  | 1.0879 | 1.0495 to 1.0496 | 1.1623 | 1.0672 | 1.1997 |
-| startup | run_ba |  | 1.2249 | 1.1911 | 1.3524 to 1.3525 | 1.3492 to 1.3493 | 1.2372 |
-| startup | run_br |  | 1.2249 | 1.1911 | 1.3524 | 1.3492 | 1.2372 |
-| startup | run_outa |  | 1.3916 | 1.3835 | 1.6605 to 1.6606 | 1.4592 | 1.5769 |
-| startup | run_outr |  | 1.3916 | 1.3835 | 1.6606 to 1.6607 | 1.4592 to 1.4593 | 1.5769 |
-| startup | before_tia |  | 4.2638e-08 to 3.219e-07 | 1.7035e-07 to 6.1315e-07 | -3.8878e-05 to 3.0461e-07 | -4.4283e-07 to 5.2759e-05 | -1.2871e-07 to 1.986e-06 |
-| startup | after_tia |  | 0.010042 | 0.010135 | 0.013361 to 0.013401 | 0.013505 to 0.013508 | 0.0098504 to 0.0098508 |
-| startup | before_chain |  | -5.8933e-07 to -5.8692e-07 | -0.00014966 to -0.00014965 | -0.0022682 to -0.0021258 | -0.00074227 to -0.00073942 | -0.00018347 to -0.0001833 |
-| startup | after_chain |  | 0.010254 | 0.0098068 | 0.051276 to 0.051283 | 0.029658 to 0.029659 | 0.015647 |
-| startup | chain_ramp |  | 0.0040219 to 0.0040229 | 0.0038039 to 0.0038066 | 0.0029775 to 0.0029787 | 0.0028545 to 0.0028717 | 0.0038112 to 0.0038174 |
+| startup | memory_mv (startup_latch) | at most 2 mV | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| startup | step_ratio (startup_stick) | at least 0.8 | 0.99787 | 0.99852 | 0.96549 | 0.98833 | 0.99695 |
+| startup | worst_tia_step |  | 0.99787 | 0.99852 | 0.99946 | 0.99921 | 0.99854 |
+| startup | worst_chain_step |  | 0.99873 | 0.9986 | 0.96549 | 0.98833 | 0.99695 |
+| startup | chain_current_ratio |  | 1 | 1 | 1 | 1 | 1 |
+| startup | b_active_op_v |  | 1.225 | 1.195 | 1.3535 | 1.3515 | 1.2384 |
+| startup | b_replica_op_v |  | 1.225 | 1.195 | 1.3535 | 1.3515 | 1.2384 |
+| startup | tia_ac |  | 1006 | 1013.8 | 1342.3 | 1351.1 | 982.74 |
+| startup | chain_ac |  | 8431.3 | 8922.4 | 50721 | 26477 | 13687 |
+| startup | run_aa |  | 1.0878 | 1.0464 | 1.1617 | 1.0656 | 1.1988 |
+| startup | run_ar |  | 1.0878 | 1.0464 | 1.1617 | 1.0656 | 1.1988 |
+| startup | run_ba |  | 1.225 | 1.195 | 1.3535 | 1.3515 | 1.2383 to 1.2384 |
+| startup | run_br |  | 1.225 | 1.195 | 1.3535 | 1.3515 | 1.2383 to 1.2384 |
+| startup | run_outa |  | 1.3932 | 1.3837 | 1.6624 | 1.4609 | 1.5779 to 1.578 |
+| startup | run_outr |  | 1.3932 | 1.3837 | 1.6624 | 1.4609 | 1.5779 to 1.578 |
+| startup | before_tia |  | 1.6271e-07 to 1.6329e-07 | 3.8477e-07 to 3.8501e-07 | 5.3983e-09 to 5.6674e-09 | 5.4532e-09 to 5.9531e-09 | 3.034e-09 to 3.3264e-09 |
+| startup | after_tia |  | 0.010039 | 0.010123 | 0.013416 | 0.013501 | 0.0098131 |
+| startup | before_chain |  | 1.3618e-06 to 1.3632e-06 | 3.3858e-06 to 3.3864e-06 | 2.3558e-07 to 2.3786e-07 | 1.0904e-07 to 1.1149e-07 | 4.4177e-08 to 4.5192e-08 |
+| startup | after_chain |  | 0.008422 | 0.0089133 | 0.048971 | 0.026168 | 0.013646 |
+| startup | chain_ramp |  | 0.0039013 | 0.0038235 | 0.0030434 | 0.0028455 | 0.0037827 |
 
 No failures.

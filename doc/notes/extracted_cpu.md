@@ -30,7 +30,14 @@ The same benches on both netlists, every corner (`signoff sim signoff/sylrx.toml
 | receive power, mW | 5.55503 to 13.3194 | 5.55502 to 13.3194 |
 | receive run time, s a corner | 242 to 269 | 47 to 51 |
 
-The mismatch benches draw other samples from the merged netlist, because it has fewer random draws, and their statistics were not compared sample by sample.
+The mismatch benches draw other samples from the merged netlist, because it has fewer random draws. Their spread was compared on 240 seeds of each netlist at ff_cold, with the mismatch on, for the TIA with its bias and la_input load and for one la_stage with both inputs tied:
+
+| Output offset, sigma over 240 samples | Own extraction | Merged |
+|---|---|---|
+| TIA, outa - outr, mV | 3.86 | 4.01 |
+| la_stage, mV | 8.67 | 8.84 |
+
+240 samples resolve a sigma to about 5 %, so the two agree. Reloading a netlist for each sample also costs memory in libngspice, which kept 9.6 GB after 30 loads of the finger netlist and 2.6 GB after 30 loads of the merged one.
 
 ## Counts
 
