@@ -122,7 +122,7 @@ clean:
 
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of the specification's ranges; outside CI
-crossed: netlist rtl benches
+crossed: netlist rtl benches extracted
 	$(PYTHON) benches/crossed/run.py
 
 crossed-schematic: netlist rtl benches

@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A PMOS sign switch cannot pass current into ina or inr at 0.30 to 0.45 V with abs(VT) near 1.16 V at ss_cold.
      - high
      - NMOS steering and sign switches, driven by inverters inside the DAC.
-     - ``trim_dc`` (DAC full scale of each sign printed, residual at ss_cold); ``benches/blocks/dac_dc.sp``
+     - ``threshold`` (DAC full scale of each sign printed at every corner); ``trim_dc`` (residual at ss_cold); ``benches/blocks/dac_dc.sp``
    * - R5
      - With tails mirrored from a temperature-constant reference, the gain of four gm R stages falls 7 to 12 dB at ff_hot.
      - high
@@ -100,18 +100,18 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C2
      - The first circuit fault edited the tia_xpair schematic, which no simulated netlist holds once rx_core is extracted, so peaking could not fail.
      - high
-     - The fault now puts the constant-gm cell's start-up pull-down gate on vss. bias stays schematic, and startup_stick fails at ss_cold.
-     - the fault check of ``signoff/sylrx.toml``
+     - The fault puts the constant-gm cell's start-up pull-down gate on vss, in bias's schematic and layout alike. With bias drawn, the macro's startup ramps start the cell even without its pull-down, so the fault is caught by the bias configuration's start from the zero-current state (see H4).
+     - the fault check of ``signoff/bias.toml`` (bias_startup_zero)
    * - C3
      - A core bench with nb, pb, pc and vg3 from fixed voltages leaves the 400 uA sinks at about half current at ss_cold, and the source impedance on nb sits inside the common-mode loop.
      - medium
-     - The core's configuration lists bias and la_stage without layout. Its loop bench drives rx_core from bias, fed with 20 uA through the same 1 Mohm shunt, and loads it with the first LA stage.
+     - The core's configuration lists bias and la_input with their layouts. Its loop bench drives rx_core from bias, fed with 20 uA through the same 1 Mohm shunt, and loads it with the first LA stage.
      - ``loop`` of ``signoff/sylrx_core.toml`` at every corner
    * - C4
      - trim.py included the signoff netlist and then spice/sylrx.spice, which included the hand-written rx_core. ngspice simulates the first definition read, so which core the command benches simulated depended on the include order, and nothing failed.
      - medium
-     - sylrx.spice no longer includes the core, the command benches list rx_core in their cells, and the trim deck stops when rx_core is missing from the netlist, defined twice, or found with any of its schematic cells in the project's own includes. A layout fault that LVS passes and a row catches is planted.
-     - ``tests/test_trim.py`` (missing, doubled and included cores); the layout fault; the ``threshold`` row
+     - The levels above the blocks include no block, the command benches list every drawn cell, and the trim deck stops when any drawn cell is missing from the netlist, defined twice, or found, with the core's own leaves, in the project's own includes. A layout fault that LVS passes and a row catches is planted.
+     - ``tests/test_trim.py`` (missing, doubled and included cells); the layout fault; the ``threshold`` row
    * - C5
      - ff at 1.98 V and -40 C with high R and C raises R_D3 and R_D5 by about a third against ff_cold, and no run put that crossing on the extracted core.
      - medium
@@ -180,5 +180,40 @@ The plan was reviewed before design work by readers who had only the requirement
    * - F5
      - Load resistors of every LA stage drawn at half length halve each stage's gain.
      - medium
-     - Planted as ``tests/faults/la_load_half.patch``. The chain loses 12.2 dB at tt, and the model's transimpedance moves with it.
+     - Planted as ``tests/faults/la_load_half.patch``, in the schematics and the layouts alike. The chain loses 12.6 dB at tt (85.9 to 73.3 dBohm), and the model's transimpedance moves with it.
      - ``transimpedance`` (the fault check of ``signoff/sylrx.toml``); the model bench
+   * - H1
+     - The M1 gates were joined to node b only in the SPICE level above the drawn core. The extracted core had no wire for it, although M1's gate and M5's drain lie about 40 um apart, and the channel's first LVS found ba and br unconnected.
+     - high
+     - The core draws each gate line on metal 4 to a pin just below b's, so that the loop bench's break keeps the line on the gate side, and the channel joins the pins. Node g gains 4.8 fF, and the loop margin falls by about 2.4 deg (57.6 deg at ss_cold, 52.3 deg at ff_cold).
+     - LVS of ``signoff/rx_channel.toml``; ``loop`` in both configurations; ``doc/notes/gate_line.md``
+   * - H2
+     - The chain rows ran on schematic blocks with estimated wire loads of 5 fF. Drawn and extracted, the blocks lowered the chain's bandwidth by 9 % at every corner (375 MHz at ss_hot), and la_stage's pole fell to 1.89 GHz at ss_hot against its row's 2.0 GHz.
+     - high
+     - la_stage's loads are a tenth shorter and la_input's MIM pairs smaller (2.1 and 2.4 um), so the blocks' poles return. The drawn channel, with the wires between its blocks, reads 401 MHz at ss_hot.
+     - ``ac`` rows; ``la_stage_bandwidth`` and ``la_input_bandwidth`` of the blocks' configurations; the channel's rows in ``signoff/rx_channel.toml``; ``doc/notes/drawn_band.md``
+   * - H3
+     - signoff's extraction writes every finger and unit as a device of its own, 540 in the macro against 155 after merging parallel ones. The macro's sign-off took 130 CPU-minutes for its rows, over the CI budget on a slower machine.
+     - high
+     - The macro's benches run on each block's extraction with its parallel devices merged, m and mult set to their count, which signoff matches against the schematic before each run. The figures agree with signoff's own extraction to the printed digit, and the mismatch spread within the 5 % that 240 samples resolve. The trim decks also search with fewer operating points.
+     - ``tests/test_merge.py``; the comparison in ``doc/notes/extracted_cpu.md``; CI time in each closing note
+   * - H4
+     - With bias drawn, the constant-gm cell started in every ramp of the macro's startup bench even without its start-up pull-down, so the planted fault of C2 was no longer caught there.
+     - medium
+     - The fault is planted against the bias configuration, whose bench starts the cell from its zero-current state at full supply.
+     - the fault check of ``signoff/bias.toml``
+   * - H5
+     - On the drawn blocks startup_stick fell to 0.85 at tt in every run. Trapezoidal integration rang at 10 ns steps on the slow pole of the tails' bias line nbg after the 10 uA pulse and put 2.7 mV on the chain ahead of its 1 uA step.
+     - medium
+     - The startup deck integrates by Gear. The ratio reads 0.994 at tt and 0.990 at ss_cold.
+     - ``startup`` at every corner; ``doc/notes/startup_integration.md``
+   * - H6
+     - la_stage's block bench drove the stage from the TIA's 1.2 kohm at its common mode, its place before la_input was added, so its bandwidth figure included an input pole that the macro does not have.
+     - low
+     - The bench drives la_stage from 750 ohm at vdd - 0.2 V, as the stage before it does.
+     - ``la_stage_bandwidth`` of ``signoff/la_stage.toml``
+   * - H7
+     - The cml_cmos bench measured the next rising edge with ``from`` and ``td`` together. ngspice drops ``td`` then, so at one ss_hot run the same edge was found twice and the duty cycle read -1.2e6 %.
+     - low
+     - The search for the next edge starts 100 ps after the first.
+     - ``cml2cmos_duty`` of ``signoff/cml2cmos.toml``

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -153,9 +155,25 @@ def test_command_line_fails_without_results(tmp_path):
 
 
 def test_layout_needs_the_gds(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "GDS", tmp_path / "rx_core.gds")
-    with pytest.raises(DatasheetError, match="rx_core.gds: missing"):
+    monkeypatch.setattr(datasheet, "GDS", tmp_path / "rx_channel.gds")
+    with pytest.raises(DatasheetError, match="rx_channel.gds: missing"):
         datasheet.check_layout(tmp_path)
+
+
+def test_layout_is_the_one_the_channel_run_judged(tmp_path, monkeypatch):
+    gds = datasheet.ROOT / "build" / "layout" / "rx_channel.gds"
+    monkeypatch.setattr(datasheet, "GDS", gds)
+    assert gds.is_file(), "no drawn channel; make layout builds it"
+    key = str(gds.relative_to(datasheet.ROOT))
+    channel = tmp_path / "rx_channel"
+    channel.mkdir()
+    results = tmp_path / "sylrx"
+    (channel / "report.json").write_text(json.dumps({"inputs": {key: "0" * 64}}))
+    with pytest.raises(DatasheetError, match="not the layout"):
+        datasheet.check_layout(results)
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    (channel / "report.json").write_text(json.dumps({"inputs": {key: digest}}))
+    datasheet.check_layout(results)
 
 
 def test_comment_lines_are_skipped_and_the_previous_density_reads(tmp_path):

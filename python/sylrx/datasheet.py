@@ -30,7 +30,7 @@ NOISE_CORNERS = ["tt", "ss_hot"]
 PREVIOUS_NOISE = ROOT / "doc" / "datasheet" / "noise_previous_tt.csv"
 MISMATCH_CORNER = "ss_cold"
 RESIDUAL_LIMIT_UA = 0.5
-GDS = ROOT / "build" / "layout" / "rx_core.gds"
+GDS = ROOT / "build" / "layout" / "rx_channel.gds"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 DPI = 100
 POINTS_PER_UI = 100
@@ -156,9 +156,9 @@ def transistor_source(results, rows):
 
 
 def check_layout(results):
-    """The GDS must be the one the run judged, when its report lists it."""
+    """The GDS must be the one that the channel's own run judged, when its report lists it."""
     _need(GDS)
-    report = results / "report.json"
+    report = results.parent / "rx_channel" / "report.json"
     if not report.is_file():
         return
     inputs = json.loads(report.read_text()).get("inputs", {})
@@ -336,7 +336,7 @@ print("bbox = %.3f %.3f %.3f %.3f %s" % (box.left, box.bottom, box.right, box.to
 
 
 def render_layout(width=460):
-    """The core drawn by KLayout, as pixels, its box in um and its name."""
+    """The channel drawn by KLayout, as pixels, its box in um and its name."""
     lyp = str(LAYER_PROPERTIES) if LAYER_PROPERTIES.is_file() else ""
     with tempfile.TemporaryDirectory() as folder:
         script, image = Path(folder) / "render.py", Path(folder) / "layout.png"
