@@ -15,7 +15,7 @@ sylrx is a DC-coupled 500 Mb/s optical receiver hard macro on SKY130 1.8 V devic
 | thr_code[6:0] | in | signed threshold code (+30 for 15 uA in production, the fused code in use) |
 | code_out[6:0] | out | sat(c + thr_code), for the fuses |
 | trim_done | out | search finished and the fused code applied |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V; each in two pieces on the channel's left edge, the lower pair for the TIA, bias and la stages, the upper pair for cml_buf and cml2cmos, joined at the pads |
 
 ## Conditions
 
@@ -23,35 +23,49 @@ Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, high R 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/sylrx.toml`, the run that CI repeats on each landing. It ended SIGNOFF OPEN, with only the decision-noise row at tt failing, and that row is in the pending list. "extracted" means the whole macro as transistors with rx_core from its extracted layout, "model" the Python model fitted to block runs of the same corner.
+Every figure below comes from one run of `signoff run` on every configuration in `signoff/`, the run that CI repeats on each landing. signoff/sylrx.toml ended SIGNOFF OPEN, with only the decision-noise row at tt failing, and that row is in the pending list; every other configuration ended SIGNOFF PASS. "extracted" means the whole macro as transistors with every block simulated from its extracted layout, its parallel fingers merged (`doc/notes/extracted_cpu.md`), and "model" the Python model fitted to block runs of the same corner. The macro's rows take each block from its own extraction; the channel's row repeats the small-signal rows on the channel extracted flat, with the wires between the blocks.
 
-| Row | Limit | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Row (limit) | Bench | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Transimpedance, dBohm | >= 74 | extracted | 87.1 | 86.6 | 85.9 | 88.6 | 85.2 |
-| -3 dB bandwidth, MHz | >= 350 (450 stretch) | extracted | 483 | 427 | 412 | 577 | 518 |
-| Peaking, dB | <= 1.5 | extracted | 0.00 | 0.18 | 0.00 | 0.00 | 0.00 |
-| Input noise to 350 MHz, uA rms | <= 0.8 | extracted, .noise estimate | | | 0.329 | | |
-| Noise at the decision, 1 kHz to 10 GHz, uA rms | <= 0.60 at tt (own row) | extracted, .noise estimate | 0.835 | 0.702 | 0.900 | 0.825 | 0.981 |
-| Bit errors, PRBS7 at 30 uA pp | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
-| Clocked search completes | 1 | extracted | 1 | 1 | 1 | 1 | 1 |
-| Eye opening, UI | >= 0.7 | extracted | 0.968 | 0.920 | 0.973 | 0.966 | 0.983 |
-| Bit errors, PRBS7 at 12 uA pp, thr_code +12 | 0 (own row) | extracted | 0 | 0 | 0 | 0 | 0 |
-| Eye opening at 12 uA pp, UI | >= 0.7 (own row) | extracted | 0.972 | 0.943 | 0.991 | 0.969 | 0.977 |
-| Supply power, mW | <= 16 | extracted | 8.61 | | | | |
-| Local loop phase margin, deg | >= 45 | extracted | 71.0 | 60.2 | 75.0 | 54.7 | 84.3 |
-| Local loop gain, dB | printed | extracted | 14.1 | 15.5 | 12.6 | 15.9 | 11.3 |
-| Start-up memory, mV | <= 2 | extracted | 0.00 | 0.02 | 0.02 | 0.01 | 0.01 |
-| Start-up step ratio | >= 0.8 | extracted | 0.995 | 0.996 | 0.997 | 0.933 | 0.996 |
-| Threshold at thr_code +30, uA | 15 +/- 0.5 (own row) | extracted | 15.00 | 14.73 | 15.13 | 14.98 | 15.04 |
-| Model bandwidth error, % | <= 10 | model and extracted | 2.4 | 2.9 | 0.8 | 1.0 | 1.0 |
-| Sensitivity at BER 1e-12, uA pp | <= 12 at tt (stretch), 15 elsewhere (goal) | model | 14.3 | 12.6 | 15.4 | 13.9 | 15.8 |
-| Trim yield at 255 votes, % | printed, at tt | model | 99.9995 | 99.9997 | 99.9988 | 99.9941 | 99.9964 |
+| Transimpedance, dBohm (>= 74) | ac | extracted | 85.9 | 84.9 | 84.1 | 88.1 | 84.3 |
+| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | extracted | 479 | 425 | 415 | 567 | 512 |
+| Peaking, dB (<= 1.5) | ac | extracted | 0.00 | 0.19 | 0.00 | 0.00 | 0.00 |
+| Same three rows on the channel extracted flat, dBohm / MHz / dB | ac (signoff/rx_channel.toml) | extracted | 85.9 / 464 / 0.00 | 84.9 / 412 / 0.19 | 84.1 / 401 / 0.00 | 88.1 / 550 / 0.00 | 84.3 / 499 / 0.00 |
+| Input noise to 350 MHz, uA rms (<= 0.8, .noise estimate) | noise | extracted | | | 0.330 | | |
+| Noise at the decision to 10 GHz, uA rms (<= 0.60 at tt, own row, .noise estimate) | decision_noise | extracted | 0.824 (missed) | 0.705 | 0.904 | 0.799 | 0.958 |
+| Bit errors, PRBS7 after the clocked search (0) | receive | extracted | 0 | 0 | 0 | 0 | 0 |
+| Search completes, code check within 0.5 uA (1) | receive | extracted | 1 | 1 | 1 | 1 | 1 |
+| Eye opening, UI (>= 0.7) | receive | extracted | 0.964 | 0.918 | 0.970 | 0.960 | 0.978 |
+| Bit errors at 12 uA pp, thr_code +12 over the 27 C code (0, own row) | sensitivity_eye | extracted | 0 | 0 | 0 | 0 | 0 |
+| Eye opening at 12 uA pp, UI (>= 0.7, own row) | sensitivity_eye | extracted | 0.967 | 0.940 | 0.987 | 0.964 | 0.970 |
+| Supply power, mW (<= 16) | receive | extracted | 8.58 | | | | |
+| Local loop phase margin, deg (>= 45) | loop | extracted | 69.2 | 58.0 | 73.6 | 52.6 | 83.0 |
+| Local loop gain, dB (printed) | loop | extracted | 14.1 | 15.5 | 12.6 | 15.9 | 11.3 |
+| Start-up memory, mV (<= 2) | startup | extracted | 0.01 | 0.02 | 0.02 | 0.01 | 0.01 |
+| Start-up step ratio (>= 0.8) | startup | extracted | 0.994 | 0.990 | 0.996 | 0.991 | 0.997 |
+| Threshold at thr_code +30, uA (15 +/- 0.5, own row) | threshold | extracted | 14.98 | 14.71 | 15.11 | 14.96 | 14.99 |
+| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 2.1 | 4.4 | 0.2 | 0.9 | 1.0 |
+| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 470 / 479 | 444 / 426 | 415 / 416 | 562 / 568 | 508 / 513 |
+| Sensitivity at BER 1e-12, uA pp (<= 12 at tt, stretch; 15 elsewhere, goal) | model | model | 14.2 (missed) | 13.0 | 15.9 (missed) | 14.2 | 16.1 (missed) |
+| Noise at the decision, uA rms (printed) | model | model | 0.791 | 0.711 | 0.889 | 0.779 | 0.904 |
+| Drift from a 27 C trim, uA (printed, 10 samples) | model | extracted | 0.93 | 0.93 | 0.93 | 1.06 | 1.06 |
+| Trim yield at 255 votes, % (printed) | model | model | 99.995 | 99.998 | 99.999 | 99.924 | 99.977 |
+| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 4.33 | 4.01 | 3.54 | 5.33 | 4.86 |
 
-| Mismatch row | Limit | Source | Samples | Result |
+| Mismatch row (limit) | Bench | Source | Samples | Result |
 |---|---|---|---|---|
-| Offset before trim, uA | printed | extracted | 30 at ss_cold | -10.61 to +6.20, sigma 4.17 |
-| Residual after trim, uA | <= 0.5 | extracted | 30 at ss_cold | 0.257 at worst |
-| Drift from -40 to 125 C after a 27 C trim, uA | <= 3 | extracted | 15 at ss_cold and 15 at ff_hot | 1.13 at worst |
+| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -9.96 to +7.27, sigma 3.9 |
+| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.233 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.50 at worst |
+
+| Block row (limit, project's own) | Configuration | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| la_input gain (>= 2.2) / bandwidth from 1.2 kohm, GHz (>= 0.5) | signoff/la_input.toml | 2.76 / 0.618 | 2.57 / 0.574 | 2.55 / 0.564 | 3.11 / 0.657 | 2.80 / 0.666 |
+| la_stage gain (>= 2.2) / bandwidth, GHz (>= 2.0) | signoff/la_stage.toml | 2.64 / 2.52 | 2.49 / 2.26 | 2.40 / 2.13 | 2.93 / 3.02 | 2.61 / 2.88 |
+| cml_buf gain into cml2cmos (>= 0.75) / output below vdd, V (>= 0.2) | signoff/cml_buf.toml | 0.863 / 0.302 | 0.818 / 0.218 | 0.774 / 0.318 | 0.959 / 0.319 | 0.843 / 0.415 |
+| cml2cmos duty cycle at 50 mV pp, % (45 to 55) | signoff/cml2cmos.toml | 51.6 | 50.9 | 49.5 | 52.3 | 53.4 |
+| bias tail current after a 1 us ramp / a 10 us ramp / a zero-current start, against full supply (>= 0.95) | signoff/bias.toml | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 |
+| Core's loop phase margin, deg (>= 45) | signoff/sylrx_core.toml | 69.2 | 57.9 | 73.6 | 52.5 | 83.0 |
 
 | Logic row | Limit | Result |
 |---|---|---|
@@ -61,25 +75,36 @@ Every figure below comes from one run of `signoff run signoff/sylrx.toml`, the r
 | Worst setup slack, slow and fast with 5 % derate, ns | >= 0 | 2.495 (slow), 4.806 (fast) |
 | Worst hold slack, slow and fast with 5 % derate, ns | >= 0 | 0.211 (slow), 0.157 (fast) |
 
-### The drawn core
+### The drawn channel
 
-rx_core measures 126.9 by 151.9 um (19,275 um2). `signoff run signoff/sylrx_core.toml` finds no DRC error in Magic or in the kit's KLayout deck and an LVS match. The local loop's gain and phase margin on the extracted core are the loop rows above, both modes measured and the worse margin printed. The drawn core keeps about 13 deg less loop margin than the schematic (60.2 against 72.7 deg at ss_cold, 54.7 against 68.6 deg at ff_cold), most of it from the capacitance that M3, M5 and the pair bring to nodes a and b.
+rx_channel measures 218.3 by 347.9 um (75,942 um2) and carries 4,126 fF of wiring capacitance, about 160 fF of it between the blocks. Each drawn block's configuration, and the channel's, finds no DRC error in Magic or in the kit's KLayout deck and an LVS match. The channel's two vdd and two vss pieces are joined at the pads; the vss pieces also meet through the substrate.
+
+| Cell | Size, um | Area, um2 | Wiring, fF |
+|---|---|---|---|
+| rx_core | 127.0 by 151.9 | 19,287 | 2,244 |
+| bias | 118.8 by 129.1 | 15,331 | 1,369 |
+| la_input | 24.0 by 33.5 | 804 | 63 |
+| la_stage | 24.0 by 29.1 | 697 | 52 |
+| cml_buf | 27.0 by 33.3 | 899 | 89 |
+| cml2cmos | 29.9 by 38.0 | 1,134 | 97 |
+
+The local loop's margin on the drawn core is the loop row, both modes measured and the worse printed. The gate line that now joins each M1 gate to node b inside the core costs about 2.4 deg (`doc/notes/gate_line.md`), and the drawn core as a whole keeps about 15 deg less than its schematic at ss_cold and ff_cold.
 
 ### The model against the transistors
 
 | Figure | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| -3 dB bandwidth, MHz | model | 472 | 441 | 409 | 573 | 513 |
-| -3 dB bandwidth, MHz | extracted, in the model bench | 484 | 428 | 413 | 578 | 519 |
-| Transimpedance, dBohm | model | 87.1 | 86.7 | 85.9 | 88.6 | 85.2 |
-| Noise to 350 MHz, uA rms | model | 0.306 | 0.285 | 0.353 | 0.292 | 0.352 |
-| Noise at the decision, uA rms | model | 0.798 | 0.707 | 0.882 | 0.801 | 0.921 |
-| Eye height left by the poles | model | 0.992 | 0.991 | 0.979 | 0.999 | 0.995 |
+| -3 dB bandwidth, MHz | model | 470 | 444 | 415 | 562 | 508 |
+| -3 dB bandwidth, MHz | extracted, in the model bench | 479 | 426 | 416 | 568 | 513 |
+| Transimpedance, dBohm | model | 85.9 | 84.9 | 84.1 | 88.1 | 84.3 |
+| Noise to 350 MHz, uA rms | model | 0.306 | 0.285 | 0.354 | 0.291 | 0.351 |
+| Noise at the decision, uA rms | model | 0.791 | 0.711 | 0.889 | 0.779 | 0.904 |
+| Eye height left by the poles | model | 0.992 | 0.991 | 0.980 | 0.998 | 0.994 |
 | Worst residual after a noiseless search, uA | model | 0.260 | 0.255 | 0.258 | 0.262 | 0.263 |
-| Drift from a 27 C trim, uA | extracted, 10 samples in the model bench | 0.90 | 0.78 | 0.78 | 0.77 | 0.77 |
-| Offset sigma from the blocks, uA | model, 30 samples a block | 3.70 | 3.61 | 3.20 | 4.38 | 3.97 |
+| Drift from a 27 C trim, uA | extracted, 10 samples in the model bench | 0.93 | 0.93 | 0.93 | 1.06 | 1.06 |
+| Offset sigma from the blocks, uA | model, 30 samples a block | 4.33 | 4.01 | 3.54 | 5.33 | 4.86 |
 
-The model's decision noise integrates the TIA's fitted density through its own poles, so it leaves out the later stages' share, which the decision_noise deck includes (0.798 against 0.835 uA at tt). The offset spread from the blocks at ss_cold is 3.61 uA sigma, against 4.17 uA over trim_dc's 30 samples of the whole macro. Both are 30-sample estimates, each with about 13 % of its own uncertainty. The DAC full scale and bit errors are printed by the model bench and unchanged by the input stage.
+The model's decision noise integrates the TIA's fitted density through its own poles, so it leaves out the later stages' share, which the decision_noise deck includes (0.791 against 0.824 uA at tt). The offset spread from the blocks at ss_cold is 4.01 uA sigma, against 3.9 uA over trim_dc's 30 samples of the whole macro. Both are 30-sample estimates, each with about 13 % of its own uncertainty.
 
 ## The model
 
@@ -101,13 +126,13 @@ The dotted curve is the previous input stage at tt (`doc/datasheet/noise_previou
 
 ![DAC transfer](datasheet/dac_transfer.png)
 
-![rx_core layout](datasheet/layout.png)
+![rx_channel layout](datasheet/layout.png)
 
 ## Misses
 
-- Noise at the decision: 0.835 uA at tt against the 0.60 uA of its row, after four recorded attempts (`doc/notes/decision_noise.md`). Before the input stage was resized it was 2.60 uA.
-- Sensitivity (stretch): 14.3 uA pp at tt against 12 uA pp, and 15.4 and 15.8 uA pp at ss_hot and ff_hot against their goal of 15 uA pp (36.9 uA pp at tt before). The transistor runs decode 12 and 30 uA pp with no error because ngspice transients are noiseless.
-- Bandwidth (stretch): 427 MHz at ss_cold and 412 MHz at ss_hot against 450 MHz, given up for the noise at the decision.
-- Offset spread: 4.17 uA sigma over trim_dc's samples, above the plan's 3 uA budget. No row limits it, the residual and drift rows are met in every sample, and the model's trim yield stays at 99.994 % or more.
-- The core's own loop row is met on the extracted core at every corner but counted by signoff as met on the schematic, because its bias and load have no layout. It stands in `signoff/pending` as a tool item.
-- Not run: antenna and density checks of the core (signoff runs neither), the foundry's MIM placement rule over the DAC (the older KLayout deck's capm.10, not in the deck that signoff runs), a noisy transient, the flow's `make lvs` (it fails as installed), mismatch of the extracted core beyond trim_dc, trim_drift and the model's drift samples, and the crossed corners on the schematic of the resized input stage (`make crossed` on the extracted core meets every row at every crossing).
+- Noise at the decision: 0.824 uA at tt against the 0.60 uA of its row, after four recorded attempts (`doc/notes/decision_noise.md`). It was 0.835 uA with only the core drawn and 2.60 uA before the input stage was resized.
+- Sensitivity (stretch): 14.2 uA pp at tt against 12 uA pp, and 15.9 and 16.1 uA pp at ss_hot and ff_hot against their goal of 15 uA pp. The transistor runs decode 12 and 30 uA pp with no error because ngspice transients are noiseless.
+- Bandwidth (stretch): 425 MHz at ss_cold and 415 MHz at ss_hot against 450 MHz, given up for the noise at the decision. The channel extracted flat reads 401 MHz at ss_hot, 14.5 % above the 350 MHz row, against the plan's 15 %.
+- Offset spread: 3.9 uA sigma over trim_dc's samples and up to 5.3 uA from the model's block samples (ff_cold), above the plan's 3 uA budget. No row limits it, the residual and drift rows are met in every sample, and the model's trim yield is 99.924 % at ff_cold, where the spread reaches past the DAC's trim range, and 99.977 % or more elsewhere.
+- signoff's netlist column reads "configured" for every row of the macro, as it does for any configuration of kind models; its status column reads "met", not "met on the schematic".
+- Not run: antenna and density checks of the drawn cells (signoff runs neither), the foundry's MIM placement rule (the older KLayout deck's capm.10, not in the deck that signoff runs; the replica's MIM over the DAC still straddles its edges), a noisy transient, the flow's `make lvs` (it fails as installed), mismatch of the drawn blocks beyond trim_dc, trim_drift and the model's samples, and the crossed corners on the schematics of this design (`make crossed` on the drawn blocks meets every row at every crossing).
