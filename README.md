@@ -68,12 +68,12 @@ The sensitivity and trim yield rows of the specification are judged at tt, and t
 
 | Block row (limit, project's own) | Configuration | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| la_input gain (>= 2.2) / bandwidth from 1.2 kohm, GHz (>= 0.5) | signoff/la_input.toml | 2.76 / 0.618 | 2.57 / 0.574 | 2.55 / 0.564 | 3.11 / 0.657 | 2.80 / 0.666 |
+| la_input gain (>= 2.2) / bandwidth from 1.2 kohm, GHz (>= 0.5) | signoff/la_input.toml | 2.76 / 0.633 | 2.57 / 0.589 | 2.55 / 0.578 | 3.11 / 0.670 | 2.80 / 0.679 |
 | la_stage gain (>= 2.2) / bandwidth, GHz (>= 2.0) | signoff/la_stage.toml | 2.64 / 2.52 | 2.49 / 2.26 | 2.40 / 2.13 | 2.93 / 3.02 | 2.61 / 2.88 |
 | cml_buf gain into cml2cmos (>= 0.75) / output below vdd, V (>= 0.2) | signoff/cml_buf.toml | 0.863 / 0.302 | 0.818 / 0.218 | 0.774 / 0.318 | 0.959 / 0.319 | 0.843 / 0.415 |
 | cml2cmos duty cycle at 50 mV pp, % (45 to 55) | signoff/cml2cmos.toml | 51.6 | 50.9 | 49.5 | 52.3 | 53.4 |
 | bias tail current after a 1 us ramp / a 10 us ramp / a zero-current start, against full supply (>= 0.95) | signoff/bias.toml | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 |
-| Core's loop phase margin, deg (>= 45) | signoff/sylrx_core.toml | 69.2 | 57.9 | 73.6 | 52.5 | 83.0 |
+| Core's loop phase margin, deg (>= 45) | signoff/sylrx_core.toml | 69.2 | 58.0 | 73.6 | 52.6 | 83.0 |
 
 Each drawn block's configuration finds zero DRC errors in Magic and in the kit's KLayout deck and an LVS match, and simulates the block and its fixtures (bias, the next stage) from their extractions.
 
