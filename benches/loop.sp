@@ -1,9 +1,10 @@
 sylrx loop: TIA local loop by double injection at both M1 gates
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
 
-* 20 uA into ibias from a source with a 1 Mohm shunt
-iref vdd ibias dc 20u
-rref vdd ibias 1meg
+* 20 uA into ibias from a PMOS mirror on vdd
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 
 vdd vdd 0 {vdd}
 iph vdd pd dc 0

@@ -39,8 +39,9 @@ DRIFT_SEED_OFFSET = 500          # past the block samples' seeds
 TRIM_TEMPERATURE = 27
 DRIFT_TEMPERATURES = (-40, 125)
 
-# every run biases the macro the same way: 20 uA into ibias from a source with a 1 Mohm shunt
-SUPPLY = ["vdd vdd 0 {vdd}", "iref vdd ibias dc 20u", "rref vdd ibias 1meg"]
+# every run biases the macro the same way: 20 uA into ibias from a PMOS mirror on vdd
+SUPPLY = ["vdd vdd 0 {vdd}", f".include {ROOT}/benches/reference.inc", "iref ref_in 0 dc 20u",
+          "xref ibias ref_in vdd reference"]
 
 # the stages after the TIA, in the macro's order
 CHAIN = ["la_input", "la_stage", "la_stage", "cml_buf", "cml2cmos"]

@@ -1,10 +1,11 @@
 sylrx noise: output noise of the linear chain over its 1 MHz transimpedance
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
 
-* 20 uA into ibias from a source with a 1 Mohm shunt
-iref vdd ibias dc 20u
-rref vdd ibias 1meg
+* 20 uA into ibias from a PMOS mirror on vdd
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 
 vdd vdd 0 {vdd}
 xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel

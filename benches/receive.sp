@@ -2,11 +2,12 @@ sylrx receive: clocked search, residual check and PRBS7 through the whole receiv
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/build/receive_stimulus.inc
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-iref vdd ibias dc 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 
 * RECEIVER
 xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel

@@ -5,20 +5,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from sylrx import reference_start, trim
-from sylrx.ngspice import SimulationError
-
-HANG_GUARD_S = 1800
+from sylrx.ngspice import SimulationError, run_batch
 
 
 def run_deck(folder, name, text):
     deck = reference_start.deck_name(name)
     (folder / deck).write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=HANG_GUARD_S)
-    log = done.stdout + done.stderr
-    (folder / f"reference_{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}")
-    return log
+    return run_batch(folder, deck, f"reference_{name}.log")
 
 
 def main():

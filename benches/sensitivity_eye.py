@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from sylrx import measure, search, stimulus, trim
-from sylrx.ngspice import SimulationError
+from sylrx.ngspice import SimulationError, run_batch
 
 TRIM_TEMPERATURE = 27
 THRESHOLD_CODE = 12
@@ -15,7 +14,6 @@ DATA_START_NS = 20.0
 TAIL_NS = 30.0
 BRACKET_UA = (0.0, 12.0)
 RESOLUTION_UA = 0.01
-HANG_GUARD_S = 1800
 DECK = "sensitivity_eye.sp"
 TRACE = "sensitivity_dout.txt"
 
@@ -50,11 +48,12 @@ def deck_text(header, netlist, held):
         f".include {netlist}",
         f".include {trim.ROOT}/spice/rx_channel.spice",
         f".include {trim.ROOT}/benches/photodiode.inc",
+        f".include {trim.ROOT}/benches/reference.inc",
         "",
         "* SUPPLY AND REFERENCE",
         "vdd vdd 0 {vdd}",
-        "iref vdd ibias dc 20u",
-        "rref vdd ibias 1meg",
+        "iref ref_in 0 dc 20u",
+        "xref ibias ref_in vdd reference",
         "",
         "* RECEIVER",
         "xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel",
@@ -78,24 +77,12 @@ def deck_text(header, netlist, held):
     ])
 
 
-def check_log(log):
-    """A transient that ngspice reports as broken, or that started without an operating point, fails."""
-    faults = re.findall(r"(?im)^.*(?:\berror\b|transient op started|timestep too small|singular matrix).*$", log)
-    if faults:
-        raise SimulationError("ngspice: " + "; ".join(line.strip() for line in faults[:3]))
-
-
 def run_transient(environment, held):
     folder = Path(environment["dir"])
     trim.check_netlist(environment["netlist"])
     (folder / DECK).write_text(deck_text(environment["header"], environment["netlist"], held))
     (folder / TRACE).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, timeout=HANG_GUARD_S)
-    log = done.stdout + done.stderr
-    (folder / "sensitivity_eye.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}")
-    check_log(log)
+    run_batch(folder, DECK, "sensitivity_eye.log")
     return folder / TRACE
 
 

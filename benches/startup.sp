@@ -1,6 +1,7 @@
 sylrx startup: supply ramps with kicks and a forced start, then a 10 uA step
 .include $ROOT/spice/la.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
 
 .param tramp=100u v0=0 i0=0 ka=0 kr=0 tkick=60u
 .param tstep={tramp + 2.5u}
@@ -10,8 +11,8 @@ sylrx startup: supply ramps with kicks and a forced start, then a 10 uA step
 * CML buffer and cml2cmos, whose tails all come from the constant-gm cell.
 vsupply vdd 0 pwl(0 {v0} {tramp} {vdd})
 vchain vdd vdd_chain 0
-iref vdd ibias pwl(0 {i0} {tramp} 20u)
-rref vdd ibias 1meg
+iref ref_in 0 pwl(0 {i0} {tramp} 20u)
+xref ibias ref_in vdd reference
 
 * LIGHT
 * After the ramp and the latch sample, a 10 uA step with a 100 ps edge is read at the TIA.

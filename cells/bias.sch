@@ -23,16 +23,6 @@ C {devices/lab_pin.sym} 60 330 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 20 300 60 300 {lab=vss}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {20 uA reference, W=2 L=2.5 unit of the TIA sinks} 70 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MI L=1 W=8 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-N 20 -130 60 -130 {lab=ibias}
-C {devices/lab_pin.sym} 60 -130 0 1 {name=lr1 sig_type=std_logic lab=ibias}
-N -20 -100 -60 -100 {lab=pgate}
-C {devices/lab_pin.sym} -60 -100 0 0 {name=lr2 sig_type=std_logic lab=pgate}
-N 20 -70 60 -70 {lab=nd}
-C {devices/lab_pin.sym} 60 -70 0 1 {name=lr3 sig_type=std_logic lab=nd}
-N 20 -100 60 -100 {lab=vdd}
-C {devices/lab_pin.sym} 60 -100 0 1 {name=lr4 sig_type=std_logic lab=vdd}
-T {Input conveyor: the pin sits one small V_SG step below vdd, so a source shunt to vdd takes little of the reference. Eight units of MR} 70 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MR L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -130 460 -130 {lab=vdd}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=lr5 sig_type=std_logic lab=vdd}
@@ -42,21 +32,22 @@ N 420 -70 460 -70 {lab=pgate}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=lr7 sig_type=std_logic lab=pgate}
 N 420 -100 460 -100 {lab=vdd}
 C {devices/lab_pin.sym} 460 -100 0 1 {name=lr8 sig_type=std_logic lab=vdd}
+T {pgate diode: M20 carries the pin current into it and M21 copies it to nb, so no loop can rest without current} 470 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MND L=8 W=40 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-N 20 570 60 570 {lab=nd}
-C {devices/lab_pin.sym} 60 570 0 1 {name=lr9 sig_type=std_logic lab=nd}
-N -20 600 -60 600 {lab=nd}
-C {devices/lab_pin.sym} -60 600 0 0 {name=lr10 sig_type=std_logic lab=nd}
+N 20 570 60 570 {lab=ibias}
+C {devices/lab_pin.sym} 60 570 0 1 {name=lr9 sig_type=std_logic lab=ibias}
+N -20 600 -60 600 {lab=ibias}
+C {devices/lab_pin.sym} -60 600 0 0 {name=lr10 sig_type=std_logic lab=ibias}
 N 20 630 60 630 {lab=vss}
 C {devices/lab_pin.sym} 60 630 0 1 {name=lr11 sig_type=std_logic lab=vss}
 N 20 600 60 600 {lab=vss}
 C {devices/lab_pin.sym} 60 600 0 1 {name=lr12 sig_type=std_logic lab=vss}
-T {Reference diode for the DAC. L=8 and 1 uA/sq, so M17 copies it within 2% down to 0.29 V of V_DS at ss_cold} 70 560 0 0 0.2 0.2 {}
+T {ibias flows straight into this diode, which leaves the source about 1 V below vdd. L=8 and 1 uA/sq, so M17 copies it within 2% down to 0.29 V of V_DS at ss_cold} 70 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M20 L=8 W=40 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 N 420 570 460 570 {lab=pgate}
 C {devices/lab_pin.sym} 460 570 0 1 {name=lr13 sig_type=std_logic lab=pgate}
-N 380 600 340 600 {lab=nd}
-C {devices/lab_pin.sym} 340 600 0 0 {name=lr14 sig_type=std_logic lab=nd}
+N 380 600 340 600 {lab=ibias}
+C {devices/lab_pin.sym} 340 600 0 0 {name=lr14 sig_type=std_logic lab=ibias}
 N 420 630 460 630 {lab=vss}
 C {devices/lab_pin.sym} 460 630 0 1 {name=lr15 sig_type=std_logic lab=vss}
 N 420 600 460 600 {lab=vss}
@@ -268,8 +259,8 @@ T {40 DAC units at 20 uA, so a unit carries 0.5 uA. W=4 L=8 alone needs V_SG of 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M17 L=8 W=40 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 N 1020 1570 1060 1570 {lab=pb}
 C {devices/lab_pin.sym} 1060 1570 0 1 {name=l215 sig_type=std_logic lab=pb}
-N 980 1600 940 1600 {lab=nd}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l217 sig_type=std_logic lab=nd}
+N 980 1600 940 1600 {lab=ibias}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l217 sig_type=std_logic lab=ibias}
 N 1020 1630 1060 1630 {lab=vss}
 C {devices/lab_pin.sym} 1060 1630 0 1 {name=l219 sig_type=std_logic lab=vss}
 N 1020 1600 1060 1600 {lab=vss}

@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - F3
      - The DAC's pb sink (W=3 L=2.5) copied the W=6 L=2.5 reference diode at 84 to 94 % of the intended half, because W=3 is another model bin, and its drain sat at 0.30 V at ss_cold. The reference pin at about 0.9 V let the 1 Mohm source shunt add 0.7 to 1.1 uA. The step was 0.44 to 0.48 uA, so thr_code = +30 set 13.2 to 14.4 uA instead of 15 uA.
      - medium
-     - The pin now enters through a pfet_01v8_lvt common-gate stage that holds it 0.15 to 0.23 V below vdd, into a DAC reference diode of W=40 L=8 units at about 1 uA/sq, which the pb sink copies with the same units. The threshold at +30 reads 14.7 to 15.1 uA on the schematic.
+     - The DAC reference diode is made of W=40 L=8 units at about 1 uA/sq, which the pb sink copies with the same units, and ibias enters it directly (J1). The benches feed ibias from a PMOS mirror on vdd, which has no shunt. The threshold at +30 reads 14.56 to 15.17 uA on the extracted macro.
      - ``threshold`` row (15 +/- 0.5 uA at every corner, both full scales printed); ``doc/notes/dac_reference.md``
    * - C1
      - A loop bench that drives each M1 gate through a break with no copy of M1 on b leaves b at about 20 fF instead of 46 fF and reads the differential margin about 10 deg high.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C3
      - A core bench with nb, pb, pc and vg3 from fixed voltages leaves the 400 uA sinks at about half current at ss_cold, and the source impedance on nb sits inside the common-mode loop.
      - medium
-     - The core's configuration lists bias and la_input with their layouts. Its loop bench drives rx_core from bias, fed with 20 uA through the same 1 Mohm shunt, and loads it with the first LA stage.
+     - The core's configuration lists bias and la_input with their layouts. Its loop bench drives rx_core from bias, fed with 20 uA from the same PMOS mirror as the other benches, and loads it with the first LA stage.
      - ``loop`` of ``signoff/sylrx_core.toml`` at every corner
    * - C4
      - trim.py included the signoff netlist and then spice/sylrx.spice, which included the hand-written rx_core. ngspice simulates the first definition read, so which core the command benches simulated depended on the include order, and nothing failed.
@@ -217,3 +217,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - low
      - The search for the next edge starts 100 ps after the first.
      - ``cml2cmos_duty`` of ``signoff/cml2cmos.toml``
+   * - J1
+     - From a PMOS mirror on vdd, bias never started at tt, ss_cold or ff_cold, because its common-gate input rested at zero current.
+     - high
+     - ibias enters the DAC reference diode directly (0.54 to 0.66 V).
+     - ``reference_start`` rows at every corner; ``doc/notes/reference_start.md``

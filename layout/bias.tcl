@@ -16,7 +16,6 @@ namespace eval bias {
         M20 {w 40 l 8 nf 1 m 4}
         M17 {w 40 l 8 nf 1 m 4}
         MR {w 8 l 1 nf 1}
-        MI {w 8 l 1 nf 1 m 8}
         M21 {w 8 l 1 nf 1}
         M2 {w 20 l 2 nf 1}
         M3 {w 20 l 2 nf 1}
@@ -454,7 +453,7 @@ proc bias::diode_array {bottom} {
     for {set r 1} {$r < $last} {incr r} {via1 0 [expr {$y0 + $r * $pitch_y + $middle}]}
     segment metal2 0.32 0 $y_low 0 $y_high
 
-    # Well, taps between the columns and rings. The p ring's foot is the nd row's ring below.
+    # Well, taps between the columns and rings. The p ring's foot is the reference row's ring below.
     set y_nt [expr {$y_top + 3.4}]
     rect nwell [expr {-$x_ntap - 0.45}] [expr {$y_ntap - 0.45}] [expr {$x_ntap + 0.45}] [expr {$y_nt + 0.45}]
     tap_ring nsd nsc -$x_ntap $y_ntap $x_ntap $y_nt
@@ -477,9 +476,9 @@ proc bias::diode_array {bottom} {
 
 # THE CELL
 # Four bands stand on the vss rail: the n-channel rows with the resistors, the p-channel rows in one
-# n-well, the nd row, and the DAC reference diode on top. Each band has one tap ring, and the nd row's
-# ring also closes the array's p ring. A vss spine on the left joins the nd row to the rail, and a
-# vdd spine on the right joins the array's well to the p band. Between the two lower bands, nets
+# n-well, the reference row, and the DAC reference diode on top. Each band has one tap ring, and the
+# reference row's ring also closes the array's p ring. A vss spine on the left joins the reference row
+# to the rail, and a vdd spine on the right joins the array's well to the p band. Between the two lower bands, nets
 # cross on metal 3 tracks, and each turns onto its track at a height that no other wire crosses.
 proc bias::bias {cell} {
     variable size
@@ -551,19 +550,15 @@ proc bias::bias {cell} {
         {M13 vg3mir vg3mir vdd} {=M13 vdd vdd vdd}
     } $x_mid $y_v]
     row pc_diode pfet_01v8_lvt {{M18 pc pc vdd}} [expr {$x + 1.4}] $y_v
-    # MI's eight units stand in two groups about MR and M21.
-    set input {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend input [expr {$k % 2 ? {MI pgate ibias nd} : {MI pgate nd ibias}}]
-    }
-    set fingers [list {=MR vdd vdd vdd} | {*}$input | {M21 pgate nb vdd} {MR pgate vdd pgate} \
-        {MR pgate pgate vdd} {M21 pgate vdd nb} | {*}$input | {=MR vdd vdd vdd}]
-    row pgate pfet_01v8_lvt $fingers [expr {$ring_x - $clear}] $y_p {anchor right}
+    row pgate pfet_01v8_lvt {
+        {=MR vdd vdd vdd} | {M21 pgate nb vdd} {MR pgate vdd pgate} {MR pgate pgate vdd} {M21 pgate vdd nb} |
+        {=MR vdd vdd vdd}
+    } [expr {$ring_x - $clear}] $y_p {anchor right}
     rect nwell [expr {-$ring_x - 0.43}] [expr {$y_pb - 0.43}] [expr {$ring_x + 0.43}] [expr {$y_pt + 0.43}]
     tap_ring nsd nsc -$ring_x $y_pb $ring_x $y_pt
     rect metal1 -$half_width [expr {$y_pb - 0.3}] [expr {$ring_x + 0.25}] [expr {$y_pb + 0.3}]
 
-    # ND ROW PLACEMENT
+    # REFERENCE ROW PLACEMENT
     # A 40 um finger would stand more than 15 um from any tap, so the row is folded into two halves
     # of 20 um with a tap strip between them. Each half holds the same fingers.
     set y_db [expr {$y_pt + $band_gap}]
@@ -574,19 +569,19 @@ proc bias::bias {cell} {
     set y_d2 [expr {$y_dm + $reach}]
     set y_dt [expr {$y_d2 + $reach}]
     set fingers {{=MND vss vss vss}}
-    foreach name {MND M20 M17 M17 M20 MND} net {nd pgate pb pb pgate nd} {
-        lappend fingers [list $name nd vss $net] [list $name nd $net vss]
+    foreach name {MND M20 M17 M17 M20 MND} net {ibias pgate pb pb pgate ibias} {
+        lappend fingers [list $name ibias vss $net] [list $name ibias $net vss]
     }
     lappend fingers {=MND vss vss vss}
-    row nd_low nfet_01v8 $fingers 0 $y_d1 {anchor centre part 2}
-    row nd_high nfet_01v8 $fingers 0 $y_d2 {anchor centre part 2}
-    set nd_x [expr {[rowval nd_low right] + 0.6}]
-    tap_ring psd psc -$nd_x $y_db $nd_x $y_dt
-    tap_strip psd psc [expr {-$nd_x - 0.25}] [expr {$y_dm - 0.2}] [expr {$nd_x + 0.25}] [expr {$y_dm + 0.2}]
+    row ref_low nfet_01v8 $fingers 0 $y_d1 {anchor centre part 2}
+    row ref_high nfet_01v8 $fingers 0 $y_d2 {anchor centre part 2}
+    set ref_x [expr {[rowval ref_low right] + 0.6}]
+    tap_ring psd psc -$ref_x $y_db $ref_x $y_dt
+    tap_strip psd psc [expr {-$ref_x - 0.25}] [expr {$y_dm - 0.2}] [expr {$ref_x + 0.25}] [expr {$y_dm + 0.2}]
 
     # DAC REFERENCE DIODE
     set array [diode_array [expr {$y_dt + 2.2}]]
-    # The array's p ring stands on the nd row's ring, and li and metal 1 bridge the joint.
+    # The array's p ring stands on the reference row's ring, and li and metal 1 bridge the joint.
     foreach side {-1 1} {
         set x [expr {$side * [dict get $array x_ptap]}]
         rect locali [expr {$x - 0.085}] [expr {$y_dt - 0.085}] [expr {$x + 0.085}] [expr {$y_dt + 0.7}]
@@ -598,49 +593,38 @@ proc bias::bias {cell} {
     foreach net {ncore pcore nbg kick} k {0 1 2 3} {set y_t($net) [expr {$t + $k * $track}]}
     foreach net {vg3 nb pc vg3mir} k {0 1 2 3} {set y_t($net) [expr {$t + $k * $track}]}
 
-    # ND ROW
+    # REFERENCE ROW
     # Both halves take their sources to the middle strip and their gate bar on the outer side. The
     # drains of both halves meet on metal 3 risers, pb's on the metal 4 line down the middle.
     set pgate_in [dict get [lindex [gates pgate pgate] 0] x]
-    set nd_strips [strips nd_low nd]
-    set x_nd [tcl::mathfunc::max {*}$nd_strips]
-    foreach name {nd_low nd_high} side {-1 1} {
+    set x_ib [tcl::mathfunc::max {*}[strips ref_low ibias]]
+    foreach name {ref_low ref_high} side {-1 1} {
         supply $name vss [expr {-$side * ($half_w / 2.0 - 0.8)}] $y_dm
-        set bar_y [bar $name nd $side]
-        set s_nd [strap $name nd [expr {$side * ($half_w / 2.0 - 1.5)}]]
+        set bar_y [bar $name ibias $side]
+        set s_ib [strap $name ibias [expr {$side * ($half_w / 2.0 - 1.5)}]]
         set s_pg [strap $name pgate [expr {$side * ($half_w / 2.0 - 3.0)}] [list $pgate_in]]
         set s_pb [strap $name pb [expr {$side * ($half_w / 2.0 - 4.5)}]]
         set x_f [dict get [lindex [rowval $name fingers] 2] x]
-        segment metal2 0.32 $x_f $s_nd $x_f $bar_y
+        segment metal2 0.32 $x_f $s_ib $x_f $bar_y
         via1 $x_f $bar_y
-        via2 $x_nd $s_nd
+        via2 $x_ib $s_ib
         via2 $pgate_in $s_pg
         jump 0 $s_pb
-        set y_nd($side) $s_nd
+        set y_ibr($side) $s_ib
         set y_pg($side) $s_pg
     }
 
-    # P BAND: INPUT CONVEYOR
+    # P BAND: NB MIRROR
+    # ibias comes down from the reference row beside MR and M21 and leaves for the pin above them.
     set bar_pg [bar pgate pgate 1]
     set x_mr [lindex [strips pgate pgate] 0]
     link $x_mr [expr {$y_p + 1.2}] $bar_pg
-    # The nd straps stop short of MR and M21 and meet on metal 3 above them.
-    set nb_strips [strips pgate nb]
-    set low [tcl::mathfunc::min {*}$nb_strips]
-    set high [tcl::mathfunc::max {*}$nb_strips]
-    set y_ndp [strap pgate nd 1.2 {} -1e9 $low]
-    strap pgate nd 1.2 {} $high 1e9
-    set nd_left [tcl::mathfunc::max {*}[lmap x [strips pgate nd] {expr {$x < $low ? $x : -1e9}}]]
-    set nd_right [tcl::mathfunc::min {*}[lmap x [strips pgate nd] {expr {$x > $high ? $x : 1e9}}]]
-    via2 $nd_left $y_ndp
-    via2 $nd_right $y_ndp
-    track $y_ndp $nd_left $nd_right
-    wire $x_nd $y_nd(1) $y_ndp
+    set y_ib [expr {$y_p + 1.2}]
+    wire $x_ib $y_ibr(1) $y_ib
+    track $y_ib $x_ib [expr {$half_width - 0.2}]
     stack $pgate_in $bar_pg
     wire $pgate_in $y_pg(1) $bar_pg
-    set y_ib [strap pgate ibias -0.8 [list [expr {[rowval pgate right] + 0.2}]]]
-    via2 [expr {[rowval pgate right] + 0.2}] $y_ib
-    track $y_ib [expr {[rowval pgate right] + 0.2}] [expr {$half_width - 0.2}]
+    set high [tcl::mathfunc::max {*}[strips pgate nb]]
     set y_nbs [strap pgate nb 0.2]
     via2 $high $y_nbs
     wire $high $y_nbs $y_t(nb)
@@ -793,15 +777,15 @@ proc bias::bias {cell} {
     segment metal4 0.4 0 0.2 0 [dict get $array y_low]
 
     # SUPPLY SPINES
-    set x_s [expr {-$nd_x}]
+    set x_s [expr {-$ref_x}]
     link $x_s $y_nb $y_db
     segment metal2 0.6 $x_s $y_nb $x_s $y_db
-    rect metal1 [expr {$ring_x - 0.2}] [expr {$y_pt - 0.2}] [expr {$nd_x + 0.2}] [expr {$y_pt + 0.2}]
+    rect metal1 [expr {$ring_x - 0.2}] [expr {$y_pt - 0.2}] [expr {$ref_x + 0.2}] [expr {$y_pt + 0.2}]
     set link_y [dict get $array link]
-    via1 $nd_x $y_pt
+    via1 $ref_x $y_pt
     via1 [dict get $array x_ntap] $link_y
-    segment metal2 0.6 $nd_x $y_pt $nd_x $link_y
-    segment metal2 0.32 [dict get $array x_ntap] $link_y $nd_x $link_y
+    segment metal2 0.6 $ref_x $y_pt $ref_x $link_y
+    segment metal2 0.32 [dict get $array x_ntap] $link_y $ref_x $link_y
 
     # INNER NET NAMES
     name_net ncore metal3 [expr {$x_out - 0.5}] $y_t(ncore)

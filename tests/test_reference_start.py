@@ -181,15 +181,11 @@ def test_missing_trace_fails(tmp_path):
         reference_start.measured(tmp_path, VDD, logs_of(reference_start.STARTS))
 
 
-@pytest.mark.parametrize("line", ["Error: no such vector v(dout)", "Transient op started",
-                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-07"])
-def test_broken_run_fails(tmp_path, line):
-    for name, start in reference_start.STARTS.items():
-        write_dout(tmp_path / reference_start.trace_name(name), start)
-    logs = logs_of(reference_start.STARTS)
-    logs["slow"] += "\n" + line
-    with pytest.raises(ValueError):
-        reference_start.measured(tmp_path, VDD, logs)
+def test_a_broken_run_fails(tmp_path):
+    text = "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        bench.run_deck(tmp_path, "op", text)
+    assert (tmp_path / "reference_op.log").is_file()
 
 
 def test_outside_signoff_fails(monkeypatch):

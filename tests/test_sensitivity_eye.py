@@ -7,7 +7,7 @@ import pytest
 
 from sylrx import stimulus, trim
 from sylrx.measure import prbs7
-from sylrx.ngspice import SimulationError
+from sylrx.ngspice import SimulationError, check_batch_log
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("sensitivity_eye", ROOT / "benches" / "sensitivity_eye.py")
@@ -82,14 +82,15 @@ def test_no_threshold_in_range_fails():
 
 # LOG
 def test_clean_log_passes():
-    bench.check_log("Note: Starting dynamic gmin stepping\nInitial Transient Solution\nngspice-45 done\n")
+    check_batch_log("Note: Starting dynamic gmin stepping\nInitial Transient Solution\nngspice-45 done\n")
 
 
 @pytest.mark.parametrize("line", ["Transient op started", "Error: Transient op failed, timestep too small",
-                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-07", "Error: no such vector v(dout)"])
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-07", "Error: no such vector v(dout)",
+                                  "Warning from checkvalid: vector read_3 is not available or has zero length."])
 def test_broken_transient_fails(line):
     with pytest.raises(SimulationError):
-        bench.check_log(f"Circuit: sylrx\n{line}\nngspice-45 done\n")
+        check_batch_log(f"Circuit: sylrx\n{line}\nngspice-45 done\n")
 
 
 # FIGURES

@@ -1,10 +1,11 @@
 bias cell operating point and branch currents
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
 vcell vdd vdd_cell 0
-iref vdd ibias 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 
 * CELL
 xbias ibias nb pb pc vg3 nbg vdd_cell 0 bias

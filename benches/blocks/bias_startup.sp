@@ -1,6 +1,7 @@
 bias cell start-up on supply ramps of 1 us and slow_ramp, with the LA, cml_buf and cml2cmos tails on nbg
 
 .include $ROOT/spice/la.spice
+.include $ROOT/benches/reference.inc
 
 * The slow ramp is 100 us in the block runs; the bias configuration's row sets a shorter one
 .param slow_ramp=100u
@@ -11,8 +12,8 @@ bias cell start-up on supply ramps of 1 us and slow_ramp, with the LA, cml_buf a
 
 * REF COPY
 vref vdd_ref 0 dc {vdd}
-iref_ref vdd_ref ibias_ref dc 20u
-rref_ref vdd_ref ibias_ref 1meg
+iref_ref in_ref 0 dc 20u
+xref_ref ibias_ref in_ref vdd_ref reference
 xbias_ref ibias_ref nb_ref pb_ref pc_ref vg3_ref nbg_ref vdd_ref 0 bias
 rtop_ref vdd_ref cm_ref 4.5k
 rbot_ref cm_ref 0 13.5k
@@ -23,8 +24,8 @@ xc2c_ref bp_ref bn_ref dout_ref nbg_ref vdd_ref 0 cml2cmos
 
 * FAST COPY
 vfast vdd_fast 0 pwl(0 0 1u {vdd})
-iref_fast vdd_fast ibias_fast pwl(0 0 1u 20u)
-rref_fast vdd_fast ibias_fast 1meg
+iref_fast in_fast 0 pwl(0 0 1u 20u)
+xref_fast ibias_fast in_fast vdd_fast reference
 xbias_fast ibias_fast nb_fast pb_fast pc_fast vg3_fast nbg_fast vdd_fast 0 bias
 rtop_fast vdd_fast cm_fast 4.5k
 rbot_fast cm_fast 0 13.5k
@@ -35,8 +36,8 @@ xc2c_fast bp_fast bn_fast dout_fast nbg_fast vdd_fast 0 cml2cmos
 
 * SLOW COPY
 vslow vdd_slow 0 pwl(0 0 {slow_ramp} {vdd})
-iref_slow vdd_slow ibias_slow pwl(0 0 {slow_ramp} 20u)
-rref_slow vdd_slow ibias_slow 1meg
+iref_slow in_slow 0 pwl(0 0 {slow_ramp} 20u)
+xref_slow ibias_slow in_slow vdd_slow reference
 xbias_slow ibias_slow nb_slow pb_slow pc_slow vg3_slow nbg_slow vdd_slow 0 bias
 rtop_slow vdd_slow cm_slow 4.5k
 rbot_slow cm_slow 0 13.5k
@@ -48,8 +49,8 @@ xc2c_slow bp_slow bn_slow dout_slow nbg_slow vdd_slow 0 cml2cmos
 * ZERO-CURRENT COPY
 * Full supply, but the core starts from its zero-current state, held by .ic at the operating point.
 vzero vdd_zero 0 dc {vdd}
-iref_zero vdd_zero ibias_zero dc 20u
-rref_zero vdd_zero ibias_zero 1meg
+iref_zero in_zero 0 dc 20u
+xref_zero ibias_zero in_zero vdd_zero reference
 xbias_zero ibias_zero nb_zero pb_zero pc_zero vg3_zero nbg_zero vdd_zero 0 bias
 rtop_zero vdd_zero cm_zero 4.5k
 rbot_zero cm_zero 0 13.5k

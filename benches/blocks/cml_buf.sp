@@ -1,10 +1,11 @@
 cml_buf gain, bandwidth and common mode, loaded by cml2cmos
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vdut vdd vdd_dut 0
-iref vdd ibias 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 xbias ibias nb pb pc vg3 nbg vdd 0 bias
 
 * SOURCE

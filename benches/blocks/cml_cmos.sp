@@ -1,9 +1,10 @@
 cml2cmos duty cycle and delay at 500 Mb/s behind cml_buf
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-iref vdd ibias 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 xbias ibias nb pb pc vg3 nbg vdd 0 bias
 
 * SOURCES

@@ -1,10 +1,11 @@
 la_input gain and bandwidth from the TIA's output resistance, loaded by la_stage
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vdut vdd vdd_dut 0
-iref vdd ibias 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 xbias ibias nb pb pc vg3 nbg vdd 0 bias
 
 * SOURCE

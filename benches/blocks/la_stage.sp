@@ -1,10 +1,11 @@
 la_stage gain, bandwidth and common mode, loaded by a second la_stage
+.include $ROOT/benches/reference.inc
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vdut vdd vdd_dut 0
-iref vdd ibias 20u
-rref vdd ibias 1meg
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 xbias ibias nb pb pc vg3 nbg vdd 0 bias
 
 * SOURCE

@@ -17,8 +17,9 @@ DECK = """sylrx noise sources: every device's share of the noise at the decision
 .include {netlist}
 .include {root}/spice/rx_channel.spice
 .include {root}/benches/photodiode.inc
-iref vdd ibias dc 20u
-rref vdd ibias 1meg
+.include {root}/benches/reference.inc
+iref ref_in 0 dc 20u
+xref ibias ref_in vdd reference
 vdd vdd 0 {{vdd}}
 xdut ina ibias dout sign m5 m4 m3 m2 m1 m0 half vdd 0 rx_channel
 cdout dout 0 10f

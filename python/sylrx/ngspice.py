@@ -1,9 +1,11 @@
 import ctypes
 import os
 import re
+import subprocess
 from pathlib import Path
 
 LIBRARY = "libngspice.so"
+HANG_GUARD_S = 1800
 
 
 class SimulationError(RuntimeError):
@@ -26,6 +28,7 @@ _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 # ngspice reports most faults as text only, so every line is screened
+_BATCH_FAULT = re.compile(r"(?im)^.*(?:\berror\b|transient op started|timestep too small|singular matrix|not available).*$")
 _FAULT = re.compile(r"(?i)\berror\b|not available|command '.*' failed|cannot recover|singular matrix|timestep too small|no such vector|unknown (model|subckt|parameter)|could not find")
 
 
@@ -90,3 +93,22 @@ class Ngspice:
 
     def value(self, name):
         return self.vector(name)[-1]
+
+
+# BATCH RUNS
+def check_batch_log(text):
+    """A batch run that ngspice reports as broken, or whose transient started without an operating point, fails."""
+    faults = _BATCH_FAULT.findall(text)
+    if faults:
+        raise SimulationError("ngspice: " + "; ".join(line.strip() for line in faults[:3]))
+
+
+def run_batch(folder, deck, log_name):
+    """ngspice -b on a deck in folder, its output kept in log_name; a failed or broken run raises."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=HANG_GUARD_S)
+    log = done.stdout + done.stderr
+    (Path(folder) / log_name).write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}")
+    check_batch_log(log)
+    return log

@@ -9,7 +9,7 @@ sylrx is a DC-coupled 500 Mb/s optical receiver hard macro for SKY130 1.8 V devi
                  |   tia_xpair (M_F pair, own tail)|
  2.15 pF MIM - inr - tia_half (replica) -- outr --+- la_input - la_stage x2 - cml_buf - cml2cmos -+- dout
                  +- dac (sign, 6 bit, half unit) <-- code -- trim_ctrl <-- sync(dout) ----------------+
- ibias -- bias: common-gate input, mirrors to the TIA sinks, the M_F tail, the DAC and vg3;
+ ibias -- bias: DAC reference diode, mirrors to the TIA sinks, the M_F tail, the DAC and vg3;
           constant-gm cell on res_high_po for the LA and CML tails
 ```
 
@@ -91,7 +91,7 @@ Each drawn block's configuration finds zero DRC errors in Magic and in the kit's
 - The 450 MHz bandwidth stretch is given up at ss_cold (425 MHz) and ss_hot (415 MHz), because the band was shaped for the noise. The drawn blocks first took 9 % of the band, which la_input's smaller MIM pairs and la_stage's shorter loads gave back (`doc/notes/drawn_band.md`). The channel extracted flat reads 401 MHz at ss_hot, 14.5 % above the row, because the wires between its blocks take another 3 %.
 - The offset spread before trim is 3.9 uA sigma over trim_dc's samples and 3.5 to 5.3 uA from the model's block samples, above the plan's 3 uA. The residual and drift rows are met in every sample. With 5.3 uA at ff_cold, 0.08 % of the parts fall outside the DAC's trim range there (trim yield 99.924 %); more votes do not change that.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun with every block drawn, and every row is met at every crossing (50.9 deg of loop margin and 389 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun with every block drawn and ibias fed from a PMOS mirror, and every row is met at every crossing (51.1 deg of loop margin and 388 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 

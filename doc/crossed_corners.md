@@ -27,18 +27,18 @@ Each of the ten benches runs once at each crossing through `signoff sim`, six ru
 
 ## Summary
 
-The latest run is `make crossed` with every block drawn and simulated from its merged extraction (`doc/notes/extracted_cpu.md`), la_stage's loads a tenth shorter and la_input's MIM pairs at 2.1 and 2.4 um. bias_op runs on the schematic, because it reads branch currents by device name. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
+The latest run is `make crossed` with every block drawn and simulated from its merged extraction (`doc/notes/extracted_cpu.md`), la_stage's loads a tenth shorter, la_input's MIM pairs at 2.1 and 2.4 um, and ibias fed from a PMOS mirror on vdd straight into the bias cell's reference diode (`doc/notes/reference_start.md`). bias_op runs on the schematic, because it reads branch currents by device name. Every row is met at every crossing, and no run failed. `make crossed-schematic` was not rerun on this design.
 
 | Row (limit) | ss_hot_lowrc | ff_hot_lowv | ff_cold_highrc | tt_highrc | tt_lowrc |
 |---|---|---|---|---|---|
 | Transimpedance, dBohm (>= 74) | 78.5 | 79.0 | 94.1 | 88.4 | 82.7 |
-| Bandwidth, MHz (>= 350) | 548 | 510 | 389 | 404 | 565 |
+| Bandwidth, MHz (>= 350) | 547 | 510 | 388 | 404 | 565 |
 | Peaking, dB (<= 1.5) | 0 | 0 | 0 | 0 | 0 |
-| Loop phase margin, deg (>= 45) | 81.8 | 88.6 | 50.9 | 68.0 | 72.5 |
-| Start-up memory, mV (<= 2) | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| Start-up step ratio (>= 0.8) | 0.998 | 0.999 | 0.965 | 0.988 | 0.997 |
+| Loop phase margin, deg (>= 45) | 81.9 | 88.6 | 51.1 | 68.0 | 72.5 |
+| Start-up memory, mV (<= 2) | 0.01 | 0.01 | 0.00 | 0.01 | 0.01 |
+| Start-up step ratio (>= 0.8) | 0.998 | 0.999 | 0.966 | 0.988 | 0.997 |
 
-ff_cold_highrc keeps the least loop margin and the least bandwidth. The drawn gate lines and blocks take 2 deg of margin there (52.9 to 50.9 deg), and the bandwidth stays at 389 MHz, 11 % over the row, because la_input's MIM pairs were resized for the drawn wiring. The transimpedance is 0.4 to 1.7 dB lower than with rx_core alone drawn, from la_stage's shorter loads. These runs take each block from its own extraction, so they leave out the wires between the blocks, which cost the drawn channel 3 % of bandwidth at ss_hot.
+ff_cold_highrc keeps the least loop margin and the least bandwidth. The drawn gate lines and blocks take 2 deg of margin there (52.9 to 51.1 deg), and the bandwidth stays at 388 MHz, 11 % over the row, because la_input's MIM pairs were resized for the drawn wiring. The transimpedance is 0.4 to 1.7 dB lower than with rx_core alone drawn, from la_stage's shorter loads. These runs take each block from its own extraction, so they leave out the wires between the blocks, which cost the drawn channel 3 % of bandwidth at ss_hot.
 
 ## Summary with rx_core alone drawn
 
