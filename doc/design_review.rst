@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - F3
      - The DAC's pb sink (W=3 L=2.5) copied the W=6 L=2.5 reference diode at 84 to 94 % of the intended half, because W=3 is another model bin, and its drain sat at 0.30 V at ss_cold. The reference pin at about 0.9 V let the 1 Mohm source shunt add 0.7 to 1.1 uA. The step was 0.44 to 0.48 uA, so thr_code = +30 set 13.2 to 14.4 uA instead of 15 uA.
      - medium
-     - The DAC reference diode is made of W=40 L=8 units at about 1 uA/sq, which the pb sink copies with the same units, and ibias enters it directly (J1). The benches feed ibias from a PMOS mirror on vdd, which has no shunt. The threshold at +30 reads 14.56 to 15.17 uA on the extracted macro.
+     - The DAC reference diode is made of W=40 L=8 units at about 1 uA/sq, which the pb sink copies with the same units, and ibias enters it directly (J1). The benches feed ibias from a PMOS mirror on vdd, which has no shunt. The threshold at +30 reads 14.55 to 15.17 uA on the extracted macro.
      - ``threshold`` row (15 +/- 0.5 uA at every corner, both full scales printed); ``doc/notes/dac_reference.md``
    * - C1
      - A loop bench that drives each M1 gate through a break with no copy of M1 on b leaves b at about 20 fF instead of 46 fF and reads the differential margin about 10 deg high.

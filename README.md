@@ -18,53 +18,57 @@ The whole analog channel is drawn in Magic. `layout/rx_channel.tcl` places the d
 | Cell | Area, um2 | Wiring capacitance, fF |
 |---|---|---|
 | rx_core | 19,287 | 2,244 |
-| bias | 15,331 | 1,369 |
-| la_input | 804 | 63 |
+| bias | 15,331 | 1,349 |
+| la_input | 802 | 62 |
 | la_stage (two) | 697 | 52 |
 | cml_buf | 899 | 89 |
 | cml2cmos | 1,134 | 97 |
-| rx_channel | 75,942 | 4,126 (about 160 between the blocks) |
+| rx_channel | 75,942 | 4,106 (about 160 between the blocks) |
 
 ![rx_channel layout](doc/datasheet/layout.png)
 
 ## Results
 
-The figures below come from the CI run of `signoff run` on every configuration in `signoff/`. signoff/sylrx.toml ended SIGNOFF OPEN with only the decision-noise row of `signoff/pending` failing, and every other configuration SIGNOFF PASS. In every transistor row all six blocks are simulated from their layouts: signoff extracts each block, its parallel fingers and units are merged into one instance each (`make extracted`, `doc/notes/extracted_cpu.md`), and signoff matches that netlist against the schematic before each run. signoff's own table marks these rows met, not met on the schematic. The macro's rows take each block from its own extraction and so leave out the wires between the blocks; the channel's configuration repeats the small-signal rows on the channel extracted flat.
+The figures below come from the CI run of `signoff run` on every configuration in `signoff/`, on a clean clone of 8f956d5. signoff/sylrx.toml ended SIGNOFF OPEN with only the decision-noise row of `signoff/pending` failing, and every other configuration SIGNOFF PASS. In every transistor row all six blocks are simulated from their layouts: signoff extracts each block, its parallel fingers and units are merged into one instance each (`make extracted`, `doc/notes/extracted_cpu.md`), and signoff matches that netlist against the schematic before each run. signoff's own table marks these rows met, not met on the schematic. The macro's rows take each block from its own extraction and so leave out the wires between the blocks; the channel's configuration repeats the small-signal rows on the channel extracted flat.
 
 | Row (limit) | Bench | Source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Transimpedance, dBohm (>= 74) | ac | extracted | 85.9 | 84.9 | 84.1 | 88.1 | 84.3 |
-| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | extracted | 479 | 425 | 415 | 567 | 512 |
-| Peaking, dB (<= 1.5) | ac | extracted | 0.00 | 0.19 | 0.00 | 0.00 | 0.00 |
-| Same three rows on the channel extracted flat, dBohm / MHz / dB | ac (signoff/rx_channel.toml) | extracted | 85.9 / 464 / 0.00 | 84.9 / 412 / 0.19 | 84.1 / 401 / 0.00 | 88.1 / 550 / 0.00 | 84.3 / 499 / 0.00 |
+| -3 dB bandwidth, MHz (>= 350; 450 stretch) | ac | extracted | 479 | 428 | 414 | 568 | 513 |
+| Peaking, dB (<= 1.5) | ac | extracted | 0.00 | 0.20 | 0.00 | 0.00 | 0.00 |
+| Same three rows on the channel extracted flat, dBohm / MHz / dB | ac (signoff/rx_channel.toml) | extracted | 85.9 / 464 / 0.00 | 84.9 / 416 / 0.19 | 84.1 / 400 / 0.00 | 88.1 / 551 / 0.00 | 84.3 / 500 / 0.00 |
 | Input noise to 350 MHz, uA rms (<= 0.8, .noise estimate) | noise | extracted | | | 0.330 | | |
-| Noise at the decision to 10 GHz, uA rms (<= 0.60 at tt, own row, .noise estimate) | decision_noise | extracted | 0.824 (missed) | 0.705 | 0.904 | 0.799 | 0.958 |
+| Noise at the decision to 10 GHz, uA rms (<= 0.60 at tt, own row, .noise estimate) | decision_noise | extracted | 0.824 (missed) | 0.705 | 0.903 | 0.799 | 0.960 |
 | Bit errors, PRBS7 after the clocked search (0) | receive | extracted | 0 | 0 | 0 | 0 | 0 |
 | Search completes, code check within 0.5 uA (1) | receive | extracted | 1 | 1 | 1 | 1 | 1 |
-| Eye opening, UI (>= 0.7) | receive | extracted | 0.964 | 0.918 | 0.970 | 0.960 | 0.978 |
+| Eye opening, UI (>= 0.7) | receive | extracted | 0.964 | 0.915 | 0.969 | 0.962 | 0.982 |
 | Bit errors at 12 uA pp, thr_code +12 over the 27 C code (0, own row) | sensitivity_eye | extracted | 0 | 0 | 0 | 0 | 0 |
-| Eye opening at 12 uA pp, UI (>= 0.7, own row) | sensitivity_eye | extracted | 0.967 | 0.940 | 0.987 | 0.964 | 0.970 |
-| Supply power, mW (<= 16) | receive | extracted | 8.58 | | | | |
-| Local loop phase margin, deg (>= 45) | loop | extracted | 69.2 | 58.0 | 73.6 | 52.6 | 83.0 |
-| Local loop gain, dB (printed) | loop | extracted | 14.1 | 15.5 | 12.6 | 15.9 | 11.3 |
-| Start-up memory, mV (<= 2) | startup | extracted | 0.01 | 0.02 | 0.02 | 0.01 | 0.01 |
+| Eye opening at 12 uA pp, UI (>= 0.7, own row) | sensitivity_eye | extracted | 0.967 | 0.936 | 0.985 | 0.966 | 0.974 |
+| Supply power, mW (<= 16) | receive | extracted | 8.61 | | | | |
+| Local loop phase margin, deg (>= 45) | loop | extracted | 69.2 | 58.1 | 73.6 | 52.4 | 82.9 |
+| Local loop gain, dB (printed) | loop | extracted | 14.1 | 15.4 | 12.6 | 15.9 | 11.3 |
+| Start-up memory, mV (<= 2) | startup | extracted | 0.00 | 0.02 | 0.01 | 0.01 | 0.01 |
 | Start-up step ratio (>= 0.8) | startup | extracted | 0.994 | 0.990 | 0.996 | 0.991 | 0.997 |
-| Threshold at thr_code +30, uA (15 +/- 0.5, own row) | threshold | extracted | 14.98 | 14.71 | 15.11 | 14.96 | 14.99 |
-| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 2.1 | 4.4 | 0.2 | 0.9 | 1.0 |
-| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 470 / 479 | 444 / 426 | 415 / 416 | 562 / 568 | 508 / 513 |
-| Sensitivity at BER 1e-12, uA pp (<= 12 at tt, stretch; 15 elsewhere, goal) | model | model | 14.2 (missed) | 13.0 | 15.9 (missed) | 14.2 | 16.1 (missed) |
-| Noise at the decision, uA rms (printed) | model | model | 0.791 | 0.711 | 0.889 | 0.779 | 0.904 |
-| Drift from a 27 C trim, uA (printed, 10 samples) | model | extracted | 0.93 | 0.93 | 0.93 | 1.06 | 1.06 |
-| Trim yield at 255 votes, % (printed) | model | model | 99.995 | 99.998 | 99.999 | 99.924 | 99.977 |
-| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 4.33 | 4.01 | 3.54 | 5.33 | 4.86 |
+| Bit errors at 30 uA pp after each start from a PMOS mirror on vdd (0, own row) | reference_start | extracted | 0 | 0 | 0 | 0 | 0 |
+| Bias lines after each start, largest distance from their operating point, mV (<= 25, own row) | reference_start | extracted | 3.8 | 0.9 | 1.8 | 6.3 | 10.4 |
+| Current that the mirror delivers into ibias, uA (>= 19.4, own row) | reference_start | extracted | 20.19 | 19.94 | 20.12 | 20.31 | 20.48 |
+| ibias pin voltage, V (printed) | reference_start | extracted | 0.605 | 0.660 | 0.568 | 0.631 | 0.539 |
+| Threshold at thr_code +30, uA (15 +/- 0.5, own row) | threshold | extracted | 14.98 | 14.55 | 15.04 | 15.06 | 15.17 |
+| Model bandwidth against the chain, % (<= 10) | model | model and extracted | 2.1 | 3.7 | 0.1 | 1.2 | 1.1 |
+| Model -3 dB bandwidth / chain, MHz | model | model / extracted | 470 / 480 | 445 / 429 | 415 / 415 | 562 / 569 | 508 / 514 |
+| Sensitivity at BER 1e-12, uA pp (<= 12 at tt, stretch; 15 elsewhere, goal) | model | model | 14.0 (missed) | 13.0 | 15.8 (missed) | 14.2 | 16.1 (missed) |
+| Noise at the decision, uA rms (printed) | model | model | 0.791 | 0.711 | 0.889 | 0.779 | 0.906 |
+| Drift from a 27 C trim, uA (printed, 10 samples) | model | extracted | 0.82 | 0.93 | 0.93 | 1.05 | 1.05 |
+| Trim yield at 255 votes, % (printed) | model | model | 99.997 | 99.998 | 99.999 | 99.962 | 99.987 |
+| Offset sigma from the blocks, uA (printed) | model | model (30 samples a block) | 4.22 | 3.98 | 3.56 | 5.06 | 4.67 |
 
 The sensitivity and trim yield rows of the specification are judged at tt, and the model prints them at every corner. The sensitivity counts as threshold error the worst residual after trim and the drift from a 27 C trim, both from the model bench's own transistor runs at the corner.
 
 | Mismatch row (limit) | Bench | Source | Samples | Result |
 |---|---|---|---|---|
-| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -9.96 to +7.27, sigma 3.9 |
-| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.233 at worst |
-| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.50 at worst |
+| Offset before trim, uA (printed) | trim_dc | extracted | 30 at ss_cold | -7.46 to +6.50, sigma 3.7 |
+| Residual after trim, uA (<= 0.5) | trim_dc | extracted | 30 at ss_cold | 0.224 at worst |
+| Drift from -40 to 125 C after a 27 C trim, uA (<= 3) | trim_drift | extracted | 15 at ss_cold, 15 at ff_hot | 1.06 at worst |
 
 | Block row (limit, project's own) | Configuration | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -73,7 +77,7 @@ The sensitivity and trim yield rows of the specification are judged at tt, and t
 | cml_buf gain into cml2cmos (>= 0.75) / output below vdd, V (>= 0.2) | signoff/cml_buf.toml | 0.863 / 0.302 | 0.818 / 0.218 | 0.774 / 0.318 | 0.959 / 0.319 | 0.843 / 0.415 |
 | cml2cmos duty cycle at 50 mV pp, % (45 to 55) | signoff/cml2cmos.toml | 51.6 | 50.9 | 49.5 | 52.3 | 53.4 |
 | bias tail current after a 1 us ramp / a 10 us ramp / a zero-current start, against full supply (>= 0.95) | signoff/bias.toml | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 | 1.00 / 1.00 / 1.00 |
-| Core's loop phase margin, deg (>= 45) | signoff/sylrx_core.toml | 69.2 | 58.0 | 73.6 | 52.6 | 83.0 |
+| Core's loop phase margin, deg (>= 45) | signoff/sylrx_core.toml | 69.2 | 58.1 | 73.6 | 52.4 | 82.9 |
 
 Each drawn block's configuration finds zero DRC errors in Magic and in the kit's KLayout deck and an LVS match, and simulates the block and its fixtures (bias, the next stage) from their extractions.
 
@@ -87,11 +91,11 @@ Each drawn block's configuration finds zero DRC errors in Magic and in the kit's
 
 ### Misses and open points
 
-- The noise at the decision is 0.82 uA at tt against the 0.60 uA of its row (0.84 uA with only the core drawn, 2.60 uA before the input stage was resized), and the model's sensitivity is 14.2 uA pp at tt against the 12 uA pp stretch, and 15.9 and 16.1 uA pp at ss_hot and ff_hot against their goal of 15. M3's voltage noise across the photodiode's capacitance is still half of the noise. Four recorded attempts are in `doc/notes/decision_noise.md`.
-- The 450 MHz bandwidth stretch is given up at ss_cold (425 MHz) and ss_hot (415 MHz), because the band was shaped for the noise. The drawn blocks first took 9 % of the band, which la_input's smaller MIM pairs and la_stage's shorter loads gave back (`doc/notes/drawn_band.md`). The channel extracted flat reads 401 MHz at ss_hot, 14.5 % above the row, because the wires between its blocks take another 3 %.
-- The offset spread before trim is 3.9 uA sigma over trim_dc's samples and 3.5 to 5.3 uA from the model's block samples, above the plan's 3 uA. The residual and drift rows are met in every sample. With 5.3 uA at ff_cold, 0.08 % of the parts fall outside the DAC's trim range there (trim yield 99.924 %); more votes do not change that.
+- The noise at the decision is 0.82 uA at tt against the 0.60 uA of its row (0.84 uA with only the core drawn, 2.60 uA before the input stage was resized), and the model's sensitivity is 14.0 uA pp at tt against the 12 uA pp stretch, and 15.8 and 16.1 uA pp at ss_hot and ff_hot against their goal of 15. M3's voltage noise across the photodiode's capacitance is still half of the noise. Four recorded attempts are in `doc/notes/decision_noise.md`.
+- The 450 MHz bandwidth stretch is given up at ss_cold (428 MHz) and ss_hot (414 MHz), because the band was shaped for the noise. The drawn blocks first took 9 % of the band, which la_input's smaller MIM pairs and la_stage's shorter loads gave back (`doc/notes/drawn_band.md`). The channel extracted flat reads 400 MHz at ss_hot, 14.4 % above the row, because the wires between its blocks take another 3 %.
+- The offset spread before trim is 3.7 uA sigma over trim_dc's samples and 3.6 to 5.1 uA from the model's block samples, above the plan's 3 uA. The residual and drift rows are met in every sample. With 5.1 uA at ff_cold, 0.04 % of the parts fall outside the DAC's trim range there (trim yield 99.962 %); more votes do not change that.
 
-The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun with every block drawn and ibias fed from a PMOS mirror, and every row is met at every crossing (51.1 deg of loop margin and 388 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
+The threshold row is the project's own (15 +/- 0.5 uA at thr_code +30). Every bench feeds ibias from a PMOS mirror on vdd (`benches/reference.inc`), so the supply power includes the mirror's 40 uA, and the reference_start rows start the macro from that mirror after a 200 ns ramp with a 1 us brown-out, after a 50 us ramp and from the reference's zero-current state (`doc/notes/reference_start.md`). The receive bench runs the clocked search with the logic in the loop at every corner, with -3.3 uA injected, and with one vote a bit where production uses trim_ctrl's default count, because its transient is noiseless. The 12 uA pp bench holds the code that the search finds at 27 C, plus 12, on the DAC pins. The crossings of the specification's ranges outside the locked corners are run by `make crossed` and `make crossed-schematic`, with results in `doc/crossed_corners.md`. `make crossed` was rerun with every block drawn and ibias fed from a PMOS mirror, and every row is met at every crossing (51.1 deg of loop margin and 388 MHz at worst, both at ff_cold_highrc); `make crossed-schematic` was not rerun.
 
 Misses and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -126,7 +130,7 @@ make test        # installs the Python packages, builds everything, runs the tes
 | Pin | Direction | Function |
 |---|---|---|
 | ina | analog in | photodiode anode; photocurrent flows into ina |
-| ibias | analog in | 20 uA reference current into the macro |
+| ibias | analog in | 20 uA reference current into the macro, from a source that stays at or below vdd (the rows hold with a PMOS mirror on vdd). The pin sits at 0.54 V (ff_hot) to 0.66 V (ss_cold), 0.96 to 1.44 V below vdd |
 | dout | out | CMOS data, high for light |
 | clk | in | trim clock, 50 MHz in the benches |
 | rst_n | in | asynchronous reset, active low; clears the trim code only |

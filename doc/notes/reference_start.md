@@ -12,6 +12,6 @@ In the layout, MI's eight units left the pgate row, and ibias runs on metal 3 fr
 
 ## Results
 
-`reference_start` meets all three of its rows at every corner: no bit errors, the bias lines within 0.9 mV (ss_cold) to 10.4 mV (ff_hot) of their operating point, and 19.94 to 20.48 uA delivered. The three starts settle to the same printed digits. At tt the other benches read the same as before to the printed digit, because the mirror delivers 20.19 uA, as the old source with its shunt did.
+`reference_start` meets all three of its rows at every corner: no bit errors, the bias lines within 0.9 mV (ss_cold) to 10.4 mV (ff_hot) of their operating point, and 19.94 to 20.48 uA delivered. The three starts settle to the same printed digits. At tt the other benches read the same as before to the printed digit, because the mirror delivers 20.19 uA, as the old source with its shunt did. Only the supply power moved (8.61 against 8.58 mW), because it now includes the mirror's diode branch. The mismatch samples of trim_dc, trim_drift and the model are new draws, because the bias cell is expanded first in the macro and has fewer devices, so every later device takes another random number. Their figures moved with the draw (trim_dc's spread 3.7 against 3.9 uA sigma, trim_drift's worst 1.06 against 1.50 uA).
 
-The shunt had hidden part of the DAC's error at ss_cold, where M17 copies MND with 0.29 V of V_DS against MND's 0.66 V. The threshold at thr_code +30 now reads 14.56 uA there, inside its 14.5 to 15.5 uA row by 0.06 uA, against 14.71 uA with the shunt's extra 0.7 %. It reads 15.17 uA at ff_hot.
+The shunt had hidden part of the DAC's error at ss_cold, where M17 copies MND with 0.29 V of V_DS against MND's 0.66 V. The threshold at thr_code +30 now reads 14.55 uA there, inside its 14.5 to 15.5 uA row by 0.05 uA, against 14.71 uA with the shunt's extra 0.7 %. It reads 15.17 uA at ff_hot.
